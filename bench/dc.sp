@@ -40,8 +40,8 @@ dc iload 10u 200u 10u
 let ibias_sleep = v(xdut.xbias.nrs) / (3 * v(nrep))
 let vlow_sleep  = vecmin(v(vout))
 let vhigh_sleep = vecmax(v(vout))
-let tail_sleep  = vecmin(v(xdut.xea.tail))
-let m4b_sleep   = vecmin(v(xdut.xea.split) - v(xdut.gate))
+let tail_sleep  = vecmin(v(xdut.tail))
+let m4b_sleep   = vecmin(v(xdut.split) - v(xdut.gate))
 set sleep_plot = $curplot
 
 * active, 10 uA to 5 mA
@@ -51,8 +51,8 @@ dc iload 10u 5m 50u
 let ibias_active = v(xdut.xbias.nrs) / (3 * v(nrep))
 let vlow_active  = vecmin(v(vout))
 let vhigh_active = vecmax(v(vout))
-let tail_active  = vecmin(v(xdut.xea.tail))
-let m4b_active   = vecmin(v(xdut.xea.split) - v(xdut.gate))
+let tail_active  = vecmin(v(xdut.tail))
+let m4b_active   = vecmin(v(xdut.split) - v(xdut.gate))
 
 * figures
 let vout_min = min({$sleep_plot}.vlow_sleep, vlow_active)

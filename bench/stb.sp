@@ -20,7 +20,8 @@ iload  vout   0      {iload_val}
 * Regulator, loop opened at FB
 * --------------------------------------------------------------------------------------------------
 xbias  vin    0      en     mode   ib     vout          alrivo_bias
-xea    vin    0      ib     vref   fbea   vout   gate   alrivo_ea
+xea    vin    0      ib     vref   fbea   vout   gate   d1   tail  split  alrivo_ea
+xast   vin    0      ib     d1     tail   split  vout   alrivo_assist
 xpass  vin    gate   vout   en                          alrivo_pass
 xfb    vout   fbdiv  0                                  alrivo_fb
 xcout  vout   0                                         alrivo_cout
