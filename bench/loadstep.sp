@@ -1,7 +1,8 @@
-* Alrivo load step, 0.1 to 5 mA with 1 us edges, active mode
+* Alrivo load steps with 1 us edges, from 0.1 mA, no load and 10 uA in active, 10 uA in sleep
 * ==================================================================================================
-* loadstep.sp    Undershoot for a 0.1 to 5 mA load step
+* loadstep.sp    Undershoot, release overshoot and settling for load steps
 * ==================================================================================================
+.param mode_on=1 ilow=100u ihigh=5m
 
 * --------------------------------------------------------------------------------------------------
 * Sources
@@ -9,11 +10,11 @@
 vin    vin    0      {vdd}
 ven    enx    0      {vdd}
 ren    enx    en     10k
-vmode  modex  0      {vdd}
+vmode  modex  0      {mode_on*vdd}
 rmode  modex  mode   10k
 vref   vrefx  0      1.0
 rref   vrefx  vref   20k
-iload  vout   0      pwl(0 100u 10u 100u 11u 5m 40u 5m 41u 100u)
+iload  vout   0      pwl(0 {ilow} 10u {ilow} 11u {ihigh} 40u {ihigh} 41u {ilow})
 
 * --------------------------------------------------------------------------------------------------
 * Regulator
@@ -29,23 +30,65 @@ xrrep  nrep   0      0      rhigh w=1u l=80u
 
 .control
 set noaskquit
-save v(vout) v(xdut.xbias.nrs) v(nrep)
-tran 10n 70u
-meas tran vbefore find v(vout) at=10u
-meas tran vmin min v(vout) from=10u to=40u
-meas tran vmax max v(vout) from=40u to=70u
-meas tran vfinal find v(vout) at=70u
-meas tran nrsfinal find v(xdut.xbias.nrs) at=70u
-meas tran repfinal find v(nrep) at=70u
-let undershoot = (vbefore - vmin)*1e3
-let overshoot = (vmax - vfinal)*1e3
-let ibias = nrsfinal/(3*repfinal)
-echo "undershoot_mv = $&undershoot"
-echo "release_overshoot_mv = $&overshoot"
-echo "ibias_ua = $&ibias"
-echo "vout_end = $&vfinal"
-if (ibias < 0.064) | (ibias > 0.352) | (vfinal < 1.17) | (vfinal > 1.23)
-  echo "error: load step ends with bias $&ibias uA and output $&vfinal V"
+
+* --------------------------------------------------------------------------------------------------
+* Cases
+* --------------------------------------------------------------------------------------------------
+* The first case is the specification's 0.1 to 5 mA step and also prints undershoot_mv.
+set cases = ( active_100u active_0 active_10u sleep_10u )
+compose modes values 1    1 1   0
+compose lows  values 100u 0 10u 10u
+compose highs values 5m   5m 5m 200u
+let k = 0
+while k < 4
+  let kk = k + 1
+  set idx = "$&kk"
+  set case = $cases[$idx]
+  let m = modes[k]
+  let lo = lows[k]
+  let hi = highs[k]
+  alterparam mode_on = $&m
+  alterparam ilow = $&lo
+  alterparam ihigh = $&hi
+  reset
+  save v(vout) v(xdut.xbias.nrs) v(nrep)
+  tran 10n 70u
+  meas tran vbefore find v(vout) at=10u
+  meas tran vhigh find v(vout) at=40u
+  meas tran vmin min v(vout) from=10u to=40u
+  meas tran vmax max v(vout) from=40u to=70u
+  meas tran vfinal find v(vout) at=70u
+  meas tran nrsfinal find v(xdut.xbias.nrs) at=70u
+  meas tran repfinal find v(nrep) at=70u
+  let undershoot = (vbefore - vmin)*1e3
+  let overshoot = (vmax - vfinal)*1e3
+
+  * settling to 1 %: the last time outside the band after each edge
+  let outhigh = (abs(v(vout) - vhigh) gt 0.01*vhigh)*(time gt 10u)*(time lt 40u)*time
+  let outlow = (abs(v(vout) - vfinal) gt 0.01*vfinal)*(time gt 40u)*time
+  let settlerise = (vecmax(outhigh) - 10u)*1e6
+  let settlefall = (vecmax(outlow) - 40u)*1e6
+  if vecmax(outhigh) = 0
+    let settlerise = 0
+  end
+  if vecmax(outlow) = 0
+    let settlefall = 0
+  end
+
+  let ibias = nrsfinal/(3*repfinal)
+  if k = 0
+    echo "undershoot_mv = $&undershoot"
+  end
+  echo "undershoot_{$case}_mv = $&undershoot"
+  echo "release_{$case}_mv = $&overshoot"
+  echo "settle_rise_{$case}_us = $&settlerise"
+  echo "settle_fall_{$case}_us = $&settlefall"
+  echo "ibias_ua = $&ibias"
+  echo "vout_end = $&vfinal"
+  if (ibias < 0.064) | (ibias > 0.352) | (vfinal < 1.17) | (vfinal > 1.23)
+    echo "error: load step $case ends with bias $&ibias uA and output $&vfinal V"
+  end
+  let k = k + 1
 end
 .endc
 .end

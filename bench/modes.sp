@@ -1,4 +1,4 @@
-* Alrivo enable and mode changes at 100 uA
+* Alrivo enable and mode changes at 100 uA and 10 uA
 * ==================================================================================================
 * modes.sp    Shutdown current, enable time and mode-change glitch
 * ==================================================================================================
@@ -7,15 +7,16 @@
 * Sequence
 * --------------------------------------------------------------------------------------------------
 * VIN ramps in 10 us with EN low. EN rises at 60 us, the 100 uA load starts at 120 us, MODE goes
-* to active at 160 us and back to sleep at 220 us. Edges are 1 us through 10 kOhm.
+* to active at 160 us and back to sleep at 220 us. The load falls to 10 uA at 260 us, and MODE
+* goes to active at 300 us and back to sleep at 360 us. Edges are 1 us through 10 kOhm.
 vin    vin    0      pwl(0 0 10u {vdd})
 ven    enx    0      pwl(0 0 60u 0 61u {vdd})
 ren    enx    en     10k
-vmode  modex  0      pwl(0 0 160u 0 161u {vdd} 220u {vdd} 221u 0)
+vmode  modex  0      pwl(0 0 160u 0 161u {vdd} 220u {vdd} 221u 0 300u 0 301u {vdd} 360u {vdd} 361u 0)
 rmode  modex  mode   10k
 vref   vrefx  0      1.0
 rref   vrefx  vref   20k
-iload  vout   0      pwl(0 0 120u 0 121u 100u)
+iload  vout   0      pwl(0 0 120u 0 121u 100u 260u 100u 261u 10u)
 
 * --------------------------------------------------------------------------------------------------
 * Regulator
@@ -32,7 +33,7 @@ xrrep  nrep   0      0      rhigh w=1u l=80u
 .control
 set noaskquit
 save v(vout) v(xdut.xbias.nrs) v(nrep) i(vin)
-tran 20n 280u uic
+tran 20n 420u uic
 
 * shutdown current with EN low
 meas tran ioff avg i(vin) from=40u to=60u
@@ -54,17 +55,29 @@ meas tran vsleep find v(vout) at=159u
 meas tran vlow1 min v(vout) from=159u to=200u
 meas tran vhigh1 max v(vout) from=159u to=200u
 meas tran vactive find v(vout) at=219u
-meas tran vlow2 min v(vout) from=219u to=280u
-meas tran vhigh2 max v(vout) from=219u to=280u
+meas tran vlow2 min v(vout) from=219u to=259u
+meas tran vhigh2 max v(vout) from=219u to=259u
 let glitch_active = 1e3*max(vsleep - vlow1, vhigh1 - vsleep)
 let glitch_sleep = 1e3*max(vactive - vlow2, vhigh2 - vactive)
 echo "glitch_to_active_mv = $&glitch_active"
 echo "glitch_to_sleep_mv = $&glitch_sleep"
 
+* mode-change glitches at 10 uA
+meas tran vsleep3 find v(vout) at=299u
+meas tran vlow3 min v(vout) from=299u to=340u
+meas tran vhigh3 max v(vout) from=299u to=340u
+meas tran vactive4 find v(vout) at=359u
+meas tran vlow4 min v(vout) from=359u to=420u
+meas tran vhigh4 max v(vout) from=359u to=420u
+let glitch_active_10u = 1e3*max(vsleep3 - vlow3, vhigh3 - vsleep3)
+let glitch_sleep_10u = 1e3*max(vactive4 - vlow4, vhigh4 - vactive4)
+echo "glitch_to_active_10u_mv = $&glitch_active_10u"
+echo "glitch_to_sleep_10u_mv = $&glitch_sleep_10u"
+
 * final state
-meas tran vfinal find v(vout) at=280u
-meas tran nrsfinal find v(xdut.xbias.nrs) at=280u
-meas tran repfinal find v(nrep) at=280u
+meas tran vfinal find v(vout) at=420u
+meas tran nrsfinal find v(xdut.xbias.nrs) at=420u
+meas tran repfinal find v(nrep) at=420u
 let ibias = nrsfinal/(3*repfinal)
 echo "ibias_ua = $&ibias"
 echo "vout_end = $&vfinal"

@@ -19,14 +19,19 @@ iload  vout   0      {iload_val}
 * --------------------------------------------------------------------------------------------------
 * Regulator, loop opened at FB
 * --------------------------------------------------------------------------------------------------
-xbias  vin    0      en     mode   ib     vout          alrivo_bias
-xea    vin    0      ib     vref   fbea   vout   gate   d1   tail  split  alrivo_ea
-xast   vin    0      ib     d1     tail   split  vout   alrivo_assist
+xbias  vin    0      en     mode   ib     vout   rst    alrivo_bias
+xss    0      vref   vrefi  rst    gate   vout   ib     alrivo_ss
+xea    vin    0      ib     vrefi  fbea   vout   gate   d1   ta   tail  split  mode  alrivo_ea
+xast   vin    0      ib     d1     ta     tail   split  vout   alrivo_assist
 xpass  vin    gate   vout   en                          alrivo_pass
 xfb    vout   fbdiv  0                                  alrivo_fb
 xcout  vout   0                                         alrivo_cout
 vprobe fbea   fbdiv  dc 0 ac 0
 iprobe 0      fbea   dc 0 ac 0
+
+* The ideal current load also allows a state with the pass device off and VOUT below VSS, which
+* Newton's method finds at some loads. The node set starts it from regulation.
+.nodeset v(vout)=1.2 v(vrefi)=1.0
 
 * --------------------------------------------------------------------------------------------------
 * Bias current replica
@@ -38,11 +43,27 @@ xrrep  nrep   0      0      rhigh w=1u l=80u
 
 .control
 set noaskquit
-set cases = ( sleep_10u sleep_200u sleep_0 active_10u active_5m active_0 )
-compose modes values 0   0    0 1   1  1
-compose loads values 10u 200u 0 10u 5m 0
+
+* --------------------------------------------------------------------------------------------------
+* Cases
+* --------------------------------------------------------------------------------------------------
+* Six loads log-spaced over each mode's range, then no load. Each mode's lowest margin, highest
+* loop gain above 3 x UGF and smallest |1+T| are taken over its six range loads.
+set cases = ( sleep_10u sleep_18u sleep_33u sleep_60u sleep_110u sleep_200u sleep_0 active_10u active_35u active_120u active_420u active_1m4 active_5m active_0 )
+compose modes values 0   0     0     0     0    0    0 1   1     1    1    1     1  1
+compose loads values 10u 18.2u 33.1u 60.3u 110u 200u 0 10u 34.7u 120u 417u 1.44m 5m 0
+let ncase = length(loads)
+let pm_mode = vector(2)
+let gm_mode = vector(2)
+let peak_mode = vector(2)
+let rd_mode = vector(2)
+let pm_mode = pm_mode + 360
+let gm_mode = gm_mode + 200
+let peak_mode = peak_mode - 200
+let rd_mode = rd_mode + 100
+
 let k = 0
-while k < 6
+while k < ncase
   let m = modes[k]
   let l = loads[k]
   let kk = k + 1
@@ -72,26 +93,106 @@ while k < 6
   ac dec 40 10 1g
   let ti = i(vprobe)/(1 - i(vprobe))
   let loop = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-  let loopdb = db(loop)
-  let loopph = 180/pi*cph(loop)
+  let tmag = mag(loop)
+  let tph = 180/pi*cph(loop)
+  let fr = real(frequency)
+  let rd = mag(1 + loop)
+  let npt = length(tmag)
 
-  * margins at the last unity crossing
-  meas ac ugf when loopdb=0 cross=last
-  meas ac phugf find loopph at=ugf
-  meas ac f180 when loopph=-180 cross=1
-  meas ac gain180 find loopdb at=f180
-  meas ac gaindc find loopdb at=10
-  let pm = 180 + phugf
-  let gm = -gain180
+  * every unity crossing and every phase crossing of -180 (mod 360)
+  let pmin = 360
+  let gmin = 200
+  let ugf = 0
+  let i = 1
+  while i < npt
+    let a = tmag[i-1] - 1
+    let b = tmag[i] - 1
+    if a*b <= 0
+      let w = a/(a - b)
+      let ph = tph[i-1] + w*(tph[i] - tph[i-1])
+      let wrap = ph - 360*floor((ph + 180)/360)
+      let pmx = 180 - abs(wrap)
+      if pmx < pmin
+        let pmin = pmx
+      end
+      if (ugf = 0) & (a > 0)
+        let ugf = fr[i-1] + w*(fr[i] - fr[i-1])
+      end
+    end
+    let wa = tph[i-1] - 360*floor((tph[i-1] + 180)/360)
+    let wb = tph[i] - 360*floor((tph[i] + 180)/360)
+    if (ugf > 0) & (wa*wb < 0) & (abs(wa) > 90) & (abs(wb) > 90)
+      let gx = -db(tmag[i-1] + (tmag[i] - tmag[i-1])*(180 - abs(wa))/(360 - abs(wa) - abs(wb)))
+      if gx < gmin
+        let gmin = gx
+      end
+    end
+    let i = i + 1
+  end
+  if ugf = 0
+    echo "error: no unity crossing of the loop gain in case $case"
+  end
+  if gmin = 200
+    let gmin = -db(tmag[npt-1])
+  end
+
+  * loop gain above 3 x UGF, and the closest approach to -1
+  let peak = -200
+  let i = 0
+  while i < npt
+    if fr[i] > 3*ugf
+      if db(tmag[i]) > peak
+        let peak = db(tmag[i])
+      end
+    end
+    let i = i + 1
+  end
+  let rdmin = vecmin(rd)
+  let gaindc = db(tmag[0])
   let ugfk = ugf/1e3
-  echo "pm_{$case} = $&pm"
-  echo "gm_{$case}_db = $&gm"
-  echo "gm_db = $&gm"
+
+  echo "pm_{$case} = $&pmin"
+  echo "gm_{$case}_db = $&gmin"
+  echo "peak_{$case}_db = $&peak"
+  echo "rd_{$case} = $&rdmin"
   echo "ugf_{$case}_khz = $&ugfk"
   echo "gaindc_{$case}_db = $&gaindc"
   echo "ibias_ua = $ibias_ua"
   echo "vout_end = $vout_v"
+
+  * worst of each mode over its range loads
+  if l > 0
+    if pmin < pm_mode[m]
+      let pm_mode[m] = pmin
+    end
+    if gmin < gm_mode[m]
+      let gm_mode[m] = gmin
+    end
+    if peak > peak_mode[m]
+      let peak_mode[m] = peak
+    end
+    if rdmin < rd_mode[m]
+      let rd_mode[m] = rdmin
+    end
+  end
   let k = k + 1
 end
+
+let figure = pm_mode[0]
+echo "pm_min_sleep = $&figure"
+let figure = pm_mode[1]
+echo "pm_min_active = $&figure"
+let figure = gm_mode[0]
+echo "gm_min_sleep_db = $&figure"
+let figure = gm_mode[1]
+echo "gm_min_active_db = $&figure"
+let figure = peak_mode[0]
+echo "peak_sleep_db = $&figure"
+let figure = peak_mode[1]
+echo "peak_active_db = $&figure"
+let figure = rd_mode[0]
+echo "rd_min_sleep = $&figure"
+let figure = rd_mode[1]
+echo "rd_min_active = $&figure"
 .endc
 .end

@@ -3,7 +3,7 @@
 * ==================================================================================================
 * Kept apart from alrivo_ea so that the drawn core holds only the amplifier and Cc. These devices
 * act only off balance or while VIN moves, so their wiring to D1, TAIL and SPLIT is not matched.
-.subckt alrivo_assist VIN VSS IB D1 TAIL SPLIT VOUT
+.subckt alrivo_assist VIN VSS IB D1 TA TAIL SPLIT VOUT
 
 * --------------------------------------------------------------------------------------------------
 * Dynamic tail boost
@@ -11,14 +11,17 @@
 * MC copies 1/20 of the M1 current against MR. X stays near VIN in regulation, so MY and the
 * boost are off. Once M1 falls below about half of its balance current, X drops and MBST adds
 * tail current until M1 recovers to that level. MBSL limits the boost to 10 x IB. MDL and MBSL
-* block the boost while IB is off, where X floats low and MY would otherwise conduct.
+* block the boost while IB is off, where X floats low and MY would otherwise conduct. The boost
+* goes equally into both tail halves, because into TAIL alone it would flow through RS out of
+* the M1 side and hold itself on.
 XMCT   SC    D1    VIN   VIN  sg13_hv_pmos w=4u   l=2.5u          ; 1/20 of M3
 XMCB   X     D1    SC    VIN  sg13_hv_pmos w=4u   l=0.5u
 XMR    X     IB    VSS   VSS  sg13_hv_nmos w=3.75u l=1u            ; IB/10.7, 1.3% of the tail
 XMY    Y     X     VIN   VIN  sg13_hv_pmos w=0.5u l=2u
 XMD    Y     Y     ND    VSS  sg13_hv_nmos w=4u   l=1u
 XMDL   ND    IB    VSS   VSS  sg13_hv_nmos w=40u  l=1u ng=4        ; MD current at most IB, none while IB is off
-XMBST  TAIL  Y     NBS   VSS  sg13_hv_nmos w=240u l=1u ng=24        ; 60 x MD
+XMBSA  TA    Y     NBS   VSS  sg13_hv_nmos w=120u l=1u ng=12        ; 60 x MD, half into each tail half
+XMBSB  TAIL  Y     NBS   VSS  sg13_hv_nmos w=120u l=1u ng=12
 XMBSL  NBS   IB    VSS   VSS  sg13_hv_nmos w=400u l=1u ng=40        ; caps the boost at 10 x IB
 XMNL   NBS   VSS   VSS   VSS  sg13_hv_nmos w=1u   l=1u             ; keep NBS and ND defined while IB is off
 XMNL2  ND    VSS   VSS   VSS  sg13_hv_nmos w=1u   l=1u
@@ -48,6 +51,7 @@ XMVS   SPLIT NV    VIN   VIN  sg13_hv_pmos w=12u  l=1u             ; 6 x MVP, hi
 CWX    X     VSS  10f
 CWY    Y     VSS  10f
 CWYS   YS    VSS  10f
-CWTB   TAIL  VSS  20f
+CWTA   TA    VSS  10f
+CWTB   TAIL  VSS  10f
 CWSB   SPLIT VSS  10f
 .ends alrivo_assist

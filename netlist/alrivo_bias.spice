@@ -1,7 +1,7 @@
 * ==================================================================================================
 * alrivo_bias.spice    Beta-multiplier bias, start-up and mode mirror
 * ==================================================================================================
-.subckt alrivo_bias VIN VSS EN MODE IB IBL
+.subckt alrivo_bias VIN VSS EN MODE IB IBL X
 
 * --------------------------------------------------------------------------------------------------
 * Core

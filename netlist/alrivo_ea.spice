@@ -1,38 +1,47 @@
 * ==================================================================================================
 * alrivo_ea.spice    Error amplifier with split-length load and Cc
 * ==================================================================================================
-.subckt alrivo_ea VIN VSS IB VREF FB VOUT GATE D1 TAIL SPLIT
+.subckt alrivo_ea VIN VSS IB VREF FB VOUT GATE D1 TA TAIL SPLIT MODE
 
 * --------------------------------------------------------------------------------------------------
 * Tail
 * --------------------------------------------------------------------------------------------------
-* 7.5 x IB: 12 uA active, 1.2 uA sleep. The static tail alone holds the load-step undershoot at
-* the slow corner. Deep weak inversion keeps VDS,sat near 90 mV (ss, -20 C).
+* 7 x IB in two halves of 3.5 x IB, one under each input device: 11.6 uA active, 1.2 uA sleep.
+* Deep weak inversion keeps VDS,sat near 90 mV (ss, -20 C). The halves alternate in the array.
 XMBA   IB    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2      ; reference, two units
 XMBB   IB    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
 XMT01  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
-XMT02  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
+XMT02  TA    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
 XMT03  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
-XMT04  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
+XMT04  TA    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
 XMT05  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
-XMT06  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
+XMT06  TA    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
 XMT07  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
-XMT08  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
+XMT08  TA    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
 XMT09  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
-XMT10  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
+XMT10  TA    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
 XMT11  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
-XMT12  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
+XMT12  TA    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
 XMT13  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
-XMT14  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
-XMT15  TAIL  IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
+XMT14  TA    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
 
 * --------------------------------------------------------------------------------------------------
 * Input pair
 * --------------------------------------------------------------------------------------------------
-* W/L = 2 keeps gm/ID at 5 to 10 in active and out of deep weak inversion in sleep, so that
-* gms(M4B) stays above 2.7 beta gm1 in both modes. Gate area 40.5 um^2 each for offset.
-XM1    D1    FB    TAIL  VSS  sg13_hv_nmos w=9u   l=4.5u
+* W/L = 2 keeps gm/ID at 5 to 10 in active and holds the tail node above 0.1 V at the slow
+* corner. Gate area 40.5 um^2 each for offset.
+XM1    D1    FB    TA    VSS  sg13_hv_nmos w=9u   l=4.5u
 XM2    GATE  VREF  TAIL  VSS  sg13_hv_nmos w=9u   l=4.5u
+
+* --------------------------------------------------------------------------------------------------
+* Degeneration
+* --------------------------------------------------------------------------------------------------
+* The pair and M4B carry the same current, so the zero gms(M4B)/(eta Cc) sits near 2 x UGF and the
+* Cc-M4B-GATE loop rings above it. RS between the two tail halves lowers the pair's gm, and with it
+* the UGF, against that ring: by half in sleep, and by a quarter in active through MSW and RA.
+XRS    TA    TAIL  VSS        rhigh        w=1u   l=110u           ; 150 kOhm, sleep
+XMSW   TA    MODE  NSW   VSS  sg13_hv_nmos w=10u  l=1u             ; 1 kOhm at VGS = 1.4 V
+XRA    NSW   TAIL  VSS        rhigh        w=1u   l=7.3u           ; 10 kOhm, active
 
 * --------------------------------------------------------------------------------------------------
 * Split-length mirror
