@@ -66,3 +66,24 @@ review: tools
 
 clean:
 	rm -rf build
+
+# --------------------------------------------------------------------------------------------------
+# Crossing corners, outside CI
+# --------------------------------------------------------------------------------------------------
+# A bench that fails at a crossing is tabulated as a failure, so the loop carries on past it.
+CROSS_CONFIG     := crossings/alrivo_crossings.toml
+CROSS_BENCHES    := bias dc stb startup loadstep
+CROSS_CORNERS    := ss_cold_3v3_wcs ss_cold_1v6_bcs ss_cold_3v3_bcs ff_hot_1v6_bcs ff_hot_1v6_wcs ff_hot_3v3_wcs
+
+.PHONY: crossings
+
+crossings: tools
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@signoff validate $(CROSS_CONFIG)
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  run=build/crossings/$$bench-$$corner; \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 --out $$run > $$run.log 2>&1; \
+	  echo $$? > $$run.status; \
+	done; done
+	@python3 crossings/collect.py build/crossings --config $(CROSS_CONFIG) --benches "$(CROSS_BENCHES)" --corners "$(CROSS_CORNERS)"
