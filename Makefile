@@ -68,14 +68,15 @@ clean:
 	rm -rf build
 
 # --------------------------------------------------------------------------------------------------
-# Crossing corners, outside CI
+# Crossing corners and the long mismatch run, outside CI
 # --------------------------------------------------------------------------------------------------
 # A bench that fails at a crossing is tabulated as a failure, so the loop carries on past it.
 CROSS_CONFIG     := crossings/alrivo_crossings.toml
 CROSS_BENCHES    := bias dc stb startup loadstep
 CROSS_CORNERS    := ss_cold_3v3_wcs ss_cold_1v6_bcs ss_cold_3v3_bcs ff_hot_1v6_bcs ff_hot_1v6_wcs ff_hot_3v3_wcs
+MISMATCH_SAMPLES := 300
 
-.PHONY: crossings
+.PHONY: crossings mismatch
 
 crossings: tools
 	@rm -rf build/crossings && mkdir -p build/crossings
@@ -87,3 +88,10 @@ crossings: tools
 	  echo $$? > $$run.status; \
 	done; done
 	@python3 crossings/collect.py build/crossings --config $(CROSS_CONFIG) --benches "$(CROSS_BENCHES)" --corners "$(CROSS_CORNERS)"
+
+mismatch: tools
+	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@echo "== dc at tt, $(MISMATCH_SAMPLES) mismatch samples"
+	@signoff sim signoff/alrivo.toml dc --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch/dc > build/mismatch/dc.log 2>&1; \
+	  echo "signoff sim exit code $$?, log in build/mismatch/dc.log"
+	@python3 crossings/mismatch.py build/mismatch/dc/spec/values.csv --samples $(MISMATCH_SAMPLES)
