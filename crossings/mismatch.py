@@ -107,10 +107,12 @@ def main():
 
     lowest = min(((found[args.low_row, condition][sample], condition, sample) for condition in conditions for sample in samples))
     highest = max(((found[args.high_row, condition][sample], condition, sample) for condition in conditions for sample in samples))
-    print(f"Samples read: {len(samples)} at each of {', '.join(conditions)}, {len(samples) * len(conditions)} runs")
-    print(f"Yield in {args.low:g} to {args.high:g} V: {len(inside)} of {len(samples)} samples ({100 * len(inside) / len(samples):.1f} %)")
-    print(f"Lowest VOUT: {lowest[0]:.4f} V at {lowest[1]}, sample {lowest[2]}")
-    print(f"Highest VOUT: {highest[0]:.4f} V at {highest[1]}, sample {highest[2]}")
+    print(simple_table(["Figure", "Value"], [
+        ["Samples read", f"{len(samples)} at each of {', '.join(conditions)}, {len(samples) * len(conditions)} runs"],
+        [f"Yield in {args.low:g} to {args.high:g} V", f"{len(inside)} of {len(samples)} samples ({100 * len(inside) / len(samples):.1f} %)"],
+        ["Lowest VOUT (vout_min)", f"{lowest[0]:.4f} V at {lowest[1]}, sample {lowest[2]}"],
+        ["Highest VOUT (vout_max)", f"{highest[0]:.4f} V at {highest[1]}, sample {highest[2]}"],
+    ]))
     print()
     print(simple_table(["Condition", "Figure", "Mean (V)", "Sigma (mV)", "Lowest (V)", "Highest (V)"], body))
     return 0
