@@ -87,7 +87,7 @@ def main():
     try:
         found = read_values(args.values, args.low_row, args.high_row)
         conditions, samples = check_complete(found, args.low_row, args.high_row, args.samples)
-    except (OSError, Unreadable) as error:
+    except (OSError, UnicodeDecodeError, csv.Error, Unreadable) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
