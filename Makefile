@@ -66,3 +66,32 @@ review: tools
 
 clean:
 	rm -rf build
+
+# --------------------------------------------------------------------------------------------------
+# Crossing corners and the long mismatch run, outside CI
+# --------------------------------------------------------------------------------------------------
+# A bench that fails at a crossing is tabulated as a failure, so the loop carries on past it.
+CROSS_CONFIG     := crossings/alrivo_crossings.toml
+CROSS_BENCHES    := bias dc stb startup loadstep
+CROSS_CORNERS    := ss_cold_3v3_wcs ss_cold_1v6_bcs ss_cold_3v3_bcs ff_hot_1v6_bcs ff_hot_1v6_wcs ff_hot_3v3_wcs
+MISMATCH_SAMPLES := 300
+
+.PHONY: crossings mismatch
+
+crossings: tools
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@signoff validate $(CROSS_CONFIG)
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  run=build/crossings/$$bench-$$corner; \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 --out $$run > $$run.log 2>&1; \
+	  echo $$? > $$run.status; \
+	done; done
+	@python3 crossings/collect.py build/crossings --config $(CROSS_CONFIG) --benches "$(CROSS_BENCHES)" --corners "$(CROSS_CORNERS)"
+
+mismatch: tools
+	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@echo "== dc at tt, $(MISMATCH_SAMPLES) mismatch samples"
+	@signoff sim signoff/alrivo.toml dc --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch/dc > build/mismatch/dc.log 2>&1; \
+	  echo "signoff sim exit code $$?, log in build/mismatch/dc.log"
+	@python3 crossings/mismatch.py build/mismatch/dc/spec/values.csv --samples $(MISMATCH_SAMPLES)
