@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc stb loadstep iq startup psrr noise bias modes linestep
 PYTEST  := $(wildcard tests/test_*.py)
 
-.PHONY: all sim check review tools clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim check review tools gds layout-png clean $(addprefix sim-,$(BENCHES))
 
 all: check
 
@@ -30,6 +30,22 @@ sim: tools $(addprefix sim-,$(BENCHES))
 
 $(addprefix sim-,$(BENCHES)): sim-%: tools
 	@mkdir -p build && signoff sim signoff/alrivo.toml $* --corner tt --samples 0 > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
+
+# --------------------------------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------------------------------
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+gds:
+	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2"; exit 1; }
+	@test -d "$(KIT_KLAYOUT)/python/sg13g2_pycell_lib" || { echo "error: no IHP SG13G2 PCells under $(KIT_KLAYOUT)"; exit 1; }
+	@rm -f build/gds/alrivo_ea.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/alrivo_ea.py
+	@test -s build/gds/alrivo_ea.gds || { echo "error: klayout wrote no build/gds/alrivo_ea.gds"; exit 1; }
+
+layout-png: gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r doc/plot_layout.py
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off of every configuration, then the project's own tests
