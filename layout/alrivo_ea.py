@@ -9,7 +9,8 @@ import klayout.db as db
 # --------------------------------------------------------------------------------------------------
 # Devices
 # --------------------------------------------------------------------------------------------------
-# Sizes as in the schematic. A device of several units is drawn as parallel units of w/units.
+# Sizes as in the schematic. A device of several units is drawn as parallel units of w/units. A
+# dummy is one unit of the device named, with every terminal on the rail.
 DEVICES = {
     # name     pcell     drain    gate    source   w     l     ng  units
     "XMBA":   ("nmosHV", "IB",    "IB",   "VSS",   20,   1,    2,  1),
@@ -24,12 +25,8 @@ DEVICES = {
     "XMK1":   ("nmosHV", "D1",    "IB",   "VSS",   10,   1,    1,  1),
     "XMK2":   ("nmosHV", "GATE",  "IB",   "VSS",   10,   1,    1,  1),
     "XMSP":   ("nmosHV", "VIN",   "GATE", "SPLIT", 2,    1,    1,  1),
-    # dummies
-    "DTAIL":  ("nmosHV", "VSS",   "VSS",  "VSS",   20,   1,    2,  1),
-    "DPAIR":  ("nmosHV", "VSS",   "VSS",  "VSS",   4.5,  4.5,  1,  1),
-    "DTOP":   ("pmosHV", "VIN",   "VIN",  "VIN",   20,   2.5,  2,  1),
-    "DBOT":   ("pmosHV", "VIN",   "VIN",  "VIN",   20,   0.5,  2,  1),
 }
+DUMMIES = {"DTAIL": ("XMT", "VSS"), "DPAIR": ("XM1", "VSS"), "DTOP": ("XM3T", "VIN"), "DBOT": ("XM3B", "VIN")}
 TAIL_UNITS = 15                                     # XMT01 to XMT15
 CC         = {"w": 50, "l": 50, "count": 2}         # XCC1, XCC2
 
@@ -44,23 +41,23 @@ def swapped(names, a, b):
     return [b if name == a else a for name in names]
 
 
-side      = (TAIL_UNITS - 1) // 2
-tail      = ["XMT"] * side + ["XMBA", "XMT", "XMBB"] + ["XMT"] * (TAIL_UNITS - 1 - side)
-pair      = abba("XM1", "XM2", DEVICES["XM1"][7])
-mirror    = 2 * DEVICES["XM3T"][7]
-PAIR      = {"VSS": 0.45, "TAIL": 1.6, "D1": 2.75, "GATE": 3.9}
-HALF      = {"VIN": 1.5, "S3": 4.0, "SPLIT": 6.5}
+side   = (TAIL_UNITS - 1) // 2
+tail   = ["XMT"] * side + ["XMBA", "XMT", "XMBB"] + ["XMT"] * (TAIL_UNITS - 1 - side)
+pair   = abba("XM1", "XM2", DEVICES["XM1"][7])
+PAIR   = {"VSS": 0.1, "TAIL": 0.36, "D1": 0.62, "GATE": 0.88}
+WIDE   = {"VSS": 0.15, "TAIL": 0.4, "D1": 0.65, "GATE": 0.85}
+HALF   = {"VIN": 0.15, "S3": 0.4, "SPLIT": 0.65}
 
-# Rows from the bottom, with Metal2 tracks at a height over the active. A row with its gates down
-# is mirrored onto the row below, and the two share one gate line.
+# Rows from the bottom, with Metal2 tracks at a fraction of the active height. A row with its
+# gates down is mirrored onto the row below, and the two share one gate line.
 ROWS = [
-    # name    units                                                          pitch  gates   tracks
-    ("tail",  ["DTAIL", "XMK1"] + tail + ["XMK2", "DTAIL"],                  4.2,   "up",   {"VSS": 1.5, "TAIL": 4.0, "D1": 6.5, "GATE": 8.5}),
-    ("pair1", ["DPAIR"] + pair + ["DPAIR"],                                  6.4,   "up",   PAIR),
-    ("pair2", ["DPAIR"] + swapped(pair, "XM1", "XM2") + ["DPAIR"],           6.4,   "up",   PAIR),
-    ("split", ["XMSP"],                                                      4.2,   "up",   {"SPLIT": 0.5, "VIN": 1.5}),
-    ("low",   ["DBOT"] + abba("XM3B", "XM4B", mirror) + ["DBOT"],            7.2,   "up",   HALF | {"GATE": 8.5}),
-    ("high",  ["DTOP"] + abba("XM3T", "XM4T", mirror) + ["DTOP"],            7.2,   "down", HALF),
+    # name    units                                                              gates   tracks
+    ("tail",  ["DTAIL", "XMK1"] + tail + ["XMK2", "DTAIL"],                      "up",   WIDE),
+    ("pair1", ["DPAIR"] + pair + ["DPAIR"],                                      "up",   PAIR),
+    ("pair2", ["DPAIR"] + swapped(pair, "XM1", "XM2") + ["DPAIR"],               "up",   PAIR),
+    ("split", ["XMSP"],                                                          "up",   {"SPLIT": 0.25, "VIN": 0.75}),
+    ("low",   ["DBOT"] + abba("XM3B", "XM4B", 2 * DEVICES["XM3B"][7]) + ["DBOT"], "up",   HALF | {"GATE": 0.85}),
+    ("high",  ["DTOP"] + abba("XM3T", "XM4T", 2 * DEVICES["XM3T"][7]) + ["DTOP"], "down", HALF),
 ]
 CHANNELS = {"pair1": {"FB": 1.1, "VREF": 1.9}, "pair2": {"FB": 1.1, "VREF": 1.9}}   # beyond the gate line
 WELLS    = {"VSS": ["tail", "pair1", "pair2", "split"], "VIN": ["low", "high"]}
@@ -97,6 +94,7 @@ STRAP   = (0.18, 0.56)     # gate poly strap over the active edge
 LINE    = (0.24, 0.50)     # Metal1 gate line over the active edge
 SHARED  = 1.3              # active to active across a shared gate line
 GAP     = 1.2              # row to row
+SLOT    = 1.2              # active to active in a row
 PITCH   = 1.0              # column to column
 MARGIN  = 1.5              # devices to tap ring
 RING    = 1.0              # tap ring width
@@ -157,8 +155,12 @@ def boxes(cell, layer):
 
 
 def unit(name):
-    kind, drain, gate, source, w, l, ng, units = DEVICES[name]
+    kind, drain, gate, source, w, l, ng, units = DEVICES[DUMMIES.get(name, (name,))[0]]
     return pcell(kind, w=f"{w / units:g}u", l=f"{l:g}u", ng=max(1, ng // units))
+
+
+def nets(name):
+    return (DUMMIES[name][1],) * 3 if name in DUMMIES else DEVICES[name][1:4]
 
 
 # --------------------------------------------------------------------------------------------------
@@ -170,27 +172,34 @@ lines   = {}       # (row, net): [x1, x2, y, width, alone in its row] of a Metal
 extents = {}       # row: [x1, y1, x2, y2]
 y_next  = 0.0
 
-for index, (row, units, pitch, gates, row_tracks) in enumerate(ROWS):
+# units and their pitch, equal in rows that share a gate line
+cells   = {row: [(name, unit(name)) for name in units] for row, units, gates, row_tracks in ROWS}
+actives = {row: [max(boxes(cell, "Activ"), key=lambda b: b.area()) for _, cell in found] for row, found in cells.items()}
+pitches = {row: max(active.width() for active in found) + SLOT for row, found in actives.items()}
+for below, above in zip(ROWS, ROWS[1:]):
+    if above[2] == "down":
+        pitches[below[0]] = pitches[above[0]] = max(pitches[below[0]], pitches[above[0]])
+
+for index, (row, units, gates, row_tracks) in enumerate(ROWS):
     up = gates == "up"
     channel = CHANNELS.get(row, {})
-    shares = index + 1 < len(ROWS) and ROWS[index + 1][3] == "down"
+    shares = index + 1 < len(ROWS) and ROWS[index + 1][2] == "down"
     line_top = SHARED - LINE[0] if shares else LINE[1]
     reach = max([line_top] + [y + TRACK / 2 for y in channel.values()])
     if row == WELLS["VIN"][0]:
         y_next += 2 * (MARGIN + RING) + WELL + SPACE - GAP
-    cells = [(name, unit(name)) for name in units]
-    actives = [max(boxes(cell, "Activ"), key=lambda b: b.area()) for _, cell in cells]
-    height = max(active.height() for active in actives)
+    height = max(active.height() for active in actives[row])
     y0 = y_next if up else active_top + SHARED
 
     def at(y, y0=y0, up=up, height=height):
         return y0 + y if up else y0 + height - y
 
+    pitch = pitches[row]
     x_first = -pitch * len(units) / 2
     runs = []
-    for slot, ((name, cell), active) in enumerate(zip(cells, actives)):
-        kind, drain, gate, source = DEVICES[name][:4]
-        placed[name] += 1
+    for slot, ((name, cell), active) in enumerate(zip(cells[row], actives[row])):
+        drain, gate, source = nets(name)
+        placed[name] = placed.get(name, 0) + 1
         x0 = x_first + (slot + 0.5) * pitch - active.width() / 2
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0) if up else db.DTrans(db.DTrans.M0, db.DVector(x0, y0 + height))))
 
@@ -210,7 +219,9 @@ for index, (row, units, pitch, gates, row_tracks) in enumerate(ROWS):
             elif net not in row_tracks:
                 fail(f"row {row} has no track for {net} of {name}")
             if net in row_tracks:
-                middle, y = strip.center().x, row_tracks[net]
+                middle, y = strip.center().x, row_tracks[net] * height
+                if y + TRACK / 2 > active.height():
+                    fail(f"the {net} track of row {row} lies above the active of {name}")
                 via("Metal1", "Metal2", middle - 0.15, at(y - TRACK / 2), middle + 0.15, at(y + TRACK / 2))
 
         # gate up to its channel track
@@ -229,7 +240,7 @@ for index, (row, units, pitch, gates, row_tracks) in enumerate(ROWS):
         box("Metal1", gx1, at(height + LINE[0]), gx2, at(height + line_top))
         lines[(row, gate)] = [gx1, gx2, at(height + (LINE[0] + line_top) / 2), line_top - LINE[0], len(runs) == 1]
     for net, y in row_tracks.items():
-        tracks[(row, "track", net)] = [x_first, -x_first, at(y)]
+        tracks[(row, "track", net)] = [x_first, -x_first, at(y * height)]
     for net, y in channel.items():
         tracks[(row, "channel", net)] = [x_first, -x_first, at(height + y)]
 
@@ -237,7 +248,7 @@ for index, (row, units, pitch, gates, row_tracks) in enumerate(ROWS):
     active_top = y0 + height
     y_next = extents[row][3] + GAP
 
-if any(placed[name] != DEVICES[name][7] for name in DEVICES if name.startswith("X") and name != "XMT") or placed["XMT"] != TAIL_UNITS:
+if any(placed[name] != DEVICES[name][7] for name in DEVICES if name != "XMT") or placed["XMT"] != TAIL_UNITS:
     fail(f"the rows place other unit counts than the table: {placed}")
 
 # --------------------------------------------------------------------------------------------------
