@@ -29,6 +29,7 @@ DEVICES = {
 DUMMIES = {"DTAIL": ("XMT", "VSS"), "DPAIR": ("XM1", "VSS"), "DTOP": ("XM3T", "VIN"), "DBOT": ("XM3B", "VIN")}
 TAIL_UNITS = 15                                     # XMT01 to XMT15
 CC         = {"w": 50, "l": 50, "count": 2}         # XCC1, XCC2
+PORTS      = "VIN VSS IB VREF FB VOUT GATE D1 TAIL SPLIT".split()
 
 # --------------------------------------------------------------------------------------------------
 # Floorplan
@@ -101,6 +102,7 @@ RING    = 1.0              # tap ring width
 WELL    = 0.7              # NWell beyond the ntap ring
 SPACE   = 2.0              # NWell to ptap ring
 CAP_GAP = 3.0              # MIM to MIM, NWell to the SPLIT feed
+FEED    = 3.4              # SPLIT feed island to MIM
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -203,7 +205,7 @@ for index, (row, units, gates, row_tracks) in enumerate(ROWS):
         x0 = x_first + (slot + 0.5) * pitch - active.width() / 2
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0) if up else db.DTrans(db.DTrans.M0, db.DVector(x0, y0 + height))))
 
-        # gate strap
+        # gate strap, which the kit's MOS PCells leave out
         polys = boxes(cell, "GatPoly")
         gx1, gx2 = x0 + polys[0].left, x0 + polys[-1].right
         box("GatPoly", gx1, at(height + STRAP[0]), gx2, at(height + STRAP[1]))
@@ -287,6 +289,8 @@ for rail, rows in WELLS.items():
     across, along = pcell(tap, w=f"{x2 - x1 + 2 * RING:g}u", l=f"{RING:g}u"), pcell(tap, w=f"{RING:g}u", l=f"{y2 - y1:g}u")
     for cell, x, y in [(across, x1 - RING, y1 - RING), (across, x1 - RING, y2), (along, x1 - RING, y1), (along, x2, y1)]:
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    # The tap PCells stop their Metal1 short of the strip ends, so the sides get their own to close
+    # the corners.
     for x in (x1 - RING, x2):
         box("Metal1", x + 0.08, y1 - RING + 0.08, x + RING - 0.08, y2 + RING - 0.08)
     box("ThickGateOx", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
@@ -294,6 +298,7 @@ for rail, rows in WELLS.items():
         box("NWell", x1 - RING - WELL, y1 - RING - WELL, x2 + RING + WELL, y2 + RING + WELL)
     rings[rail] = (x1, y1, x2, y2)
 
+    # rails onto the ring
     for row in rows:
         if (row, "track", rail) in tracks:
             found = tracks[(row, "track", rail)]
@@ -309,7 +314,8 @@ for x1, x2, y in tracks.values():
 # --------------------------------------------------------------------------------------------------
 # Top plates (TopMetal1) on SPLIT, bottom plates (Metal5) joined into VOUT.
 cap = pcell("cmim", w=f"{CC['w']:g}u", l=f"{CC['l']:g}u")
-cap_y = rings["VIN"][3] + RING + WELL + CAP_GAP + 3.0
+island = rings["VIN"][3] + RING + WELL + CAP_GAP
+cap_y = island + FEED
 span = CC["count"] * CC["w"] + (CC["count"] - 1) * CAP_GAP
 for index in range(CC["count"]):
     x = -span / 2 + index * (CC["w"] + CAP_GAP)
@@ -318,9 +324,8 @@ for index in range(CC["count"]):
         box("Metal5", x - CAP_GAP, cap_y - 0.6, x, cap_y + CC["l"] + 0.6)
         box("TopMetal1", x - CAP_GAP - 1.0, cap_y + CC["l"] / 2 - 5, x + 1.0, cap_y + CC["l"] / 2 + 5)
 
-# SPLIT feed: the island keeps 1.2 um from the bottom plate, wide-metal spacing with margin
+# SPLIT feed. The island keeps 1.2 um from the bottom plate, wide-metal spacing with margin.
 x, bottom, _ = columns["SPLIT"]
-island = cap_y - 3.4
 box("Metal3", x - TRACK / 2, bottom, x + TRACK / 2, island + 1.0)
 via("Metal3", "Metal5", x - 0.8, island, x + 0.8, island + 1.6)
 box("TopMetal1", x - 1.0, island - 0.2, x + 1.0, cap_y + 2.0)
@@ -331,7 +336,7 @@ cuts("TopVia1", 0.42, 0.42, x - 0.21, island + 0.59, x + 0.21, island + 1.01)
 # --------------------------------------------------------------------------------------------------
 for net, (x, y1, y2) in columns.items():
     box("Metal3", x - TRACK / 2, y1 - TRACK / 2, x + TRACK / 2, y2 + TRACK / 2)
-    if net in ("FB", "VREF", "TAIL", "D1", "GATE", "SPLIT"):
+    if net in PORTS:
         label("Metal3", net, x, y1)
 for rail, (x1, y1, x2, y2) in rings.items():
     label("Metal1", rail, x1 - RING / 2, (y1 + y2) / 2)
