@@ -24,8 +24,9 @@ xpass  vin    gate   vout   vin                         alrivo_pass
 * Servo
 * --------------------------------------------------------------------------------------------------
 * The servo moves FB until the pass device carries pass_current into the held output, which puts
-* GATE where the closed regulator holds it. The inductor opens the servo above a few mHz, and the
-* capacitor then drives FB from vac alone.
+* GATE where the closed regulator holds it. The inductor and the capacitor hand FB from the servo
+* to vac far below 10 Hz. The two currents are the least and the largest pass current in active
+* mode (10 uA and 5 mA of load, with the bleeder and the divider).
 bservo fbdc   0      v = max(0.3, min(1.5, 1.0 + 10 * (i(vout) / pass_current - 1)))
 lservo fbdc   fb     1e9
 cac    fbac   fb     1
