@@ -16,8 +16,10 @@ DEVICES = {
     "XMBA":   ("nmosHV", "IB",    "IB",   "VSS",   20,   1,    2,  1),
     "XMBB":   ("nmosHV", "IB",    "IB",   "VSS",   20,   1,    2,  1),
     "XMT":    ("nmosHV", "TAIL",  "IB",   "VSS",   20,   1,    2,  1),
-    "XM1":    ("nmosHV", "D1",    "FB",   "TAIL",  9,    4.5,  1,  2),
+    "XMTA":   ("nmosHV", "TA",    "IB",   "VSS",   20,   1,    2,  1),
+    "XM1":    ("nmosHV", "D1",    "FB",   "TA",    9,    4.5,  1,  2),
     "XM2":    ("nmosHV", "GATE",  "VREF", "TAIL",  9,    4.5,  1,  2),
+    "XMSW":   ("nmosHV", "TA",    "MODE", "NSW",   10,   1,    1,  1),
     "XM3T":   ("pmosHV", "S3",    "D1",   "VIN",   80,   2.5,  8,  4),
     "XM3B":   ("pmosHV", "D1",    "D1",   "S3",    80,   0.5,  8,  4),
     "XM4T":   ("pmosHV", "SPLIT", "D1",   "VIN",   80,   2.5,  8,  4),
@@ -26,10 +28,15 @@ DEVICES = {
     "XMK2":   ("nmosHV", "GATE",  "IB",   "VSS",   10,   1,    1,  1),
     "XMSP":   ("nmosHV", "VIN",   "GATE", "SPLIT", 2,    1,    1,  1),
 }
+RESISTORS = {
+    # name     plus     minus   w     l      segments
+    "XRS":    ("TA",    "TAIL", 1,    110,   8),
+    "XRA":    ("NSW",   "TAIL", 1,    7.3,   1),
+}
 DUMMIES = {"DTAIL": ("XMT", "VSS"), "DPAIR": ("XM1", "VSS"), "DTOP": ("XM3T", "VIN"), "DBOT": ("XM3B", "VIN")}
-TAIL_UNITS = 15                                     # XMT01 to XMT15
+TAIL_UNITS = 14                                     # XMT01 to XMT14, odd ones on TAIL, even ones on TA
 CC         = {"w": 50, "l": 50, "count": 2}         # XCC1, XCC2
-PORTS      = "VIN VSS IB VREF FB VOUT GATE D1 TAIL SPLIT".split()
+PORTS      = "VIN VSS IB VREF FB VOUT GATE D1 TA TAIL SPLIT MODE".split()
 
 # --------------------------------------------------------------------------------------------------
 # Floorplan
@@ -42,11 +49,11 @@ def swapped(names, a, b):
     return [b if name == a else a for name in names]
 
 
-side   = (TAIL_UNITS - 1) // 2
-tail   = ["XMT"] * side + ["XMBA", "XMT", "XMBB"] + ["XMT"] * (TAIL_UNITS - 1 - side)
+halves = [("XMTA", "XMT")[index % 2] for index in range(TAIL_UNITS)]
+tail   = halves[:TAIL_UNITS // 2] + ["XMBA", "XMBB"] + halves[TAIL_UNITS // 2:]
 pair   = abba("XM1", "XM2", DEVICES["XM1"][7])
-PAIR   = {"VSS": 0.1, "TAIL": 0.36, "D1": 0.62, "GATE": 0.88}
-WIDE   = {"VSS": 0.15, "TAIL": 0.4, "D1": 0.65, "GATE": 0.85}
+PAIR   = {"VSS": 0.1, "TA": 0.3, "TAIL": 0.5, "D1": 0.7, "GATE": 0.9}
+WIDE   = {"VSS": 0.15, "TA": 0.32, "TAIL": 0.49, "D1": 0.67, "GATE": 0.85}
 HALF   = {"VIN": 0.15, "S3": 0.4, "SPLIT": 0.65}
 
 # Rows from the bottom, with Metal2 tracks at a fraction of the active height. A row with its
@@ -61,18 +68,24 @@ ROWS = [
     ("high",  ["DTOP"] + abba("XM3T", "XM4T", 2 * DEVICES["XM3T"][7]) + ["DTOP"], "down", HALF),
 ]
 CHANNELS = {"pair1": {"FB": 1.1, "VREF": 1.9}, "pair2": {"FB": 1.1, "VREF": 1.9}}   # beyond the gate line
-WELLS    = {"VSS": ["tail", "pair1", "pair2", "split"], "VIN": ["low", "high"]}
+WELLS    = {"VSS": ["tail", "pair1", "pair2", "split", "degeneration"], "VIN": ["low", "high"]}
+
+# Degeneration block right of the columns, from left to right. It stands on the TA and TAIL
+# tracks of pair1, which run on beneath it.
+BLOCK    = ["XRA", "XMSW", "XRS"]
 
 # Metal3 columns right of the pair, each landing on a track, a channel track or a gate line
 COLUMNS = [
     ("FB",    ["pair1:channel", "pair2:channel"]),
     ("VREF",  ["pair1:channel", "pair2:channel"]),
+    ("TA",    ["tail", "pair1", "pair2"]),
     ("TAIL",  ["tail", "pair1", "pair2"]),
     ("D1",    ["tail", "pair1", "pair2", "low:line"]),
     ("GATE",  ["tail", "pair1", "pair2", "split:line", "low"]),
     ("SPLIT", ["split", "low", "high"]),
     ("VIN",   ["split", "low"]),
     ("S3",    ["low", "high"]),
+    ("MODE",  ["degeneration"]),
 ]
 
 # --------------------------------------------------------------------------------------------------
@@ -103,6 +116,8 @@ WELL    = 0.7              # NWell beyond the ntap ring
 SPACE   = 2.0              # NWell to ptap ring
 CAP_GAP = 3.0              # MIM to MIM, NWell to the SPLIT feed
 FEED    = 3.4              # SPLIT feed island to MIM
+BLOCK_GAP  = 1.0           # device to device in the degeneration block
+RES_SPACE  = 0.36          # rhigh segment to segment, with their implants merged
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -250,14 +265,105 @@ for index, (row, units, gates, row_tracks) in enumerate(ROWS):
     active_top = y0 + height
     y_next = extents[row][3] + GAP
 
-if any(placed[name] != DEVICES[name][7] for name in DEVICES if name != "XMT") or placed["XMT"] != TAIL_UNITS:
-    fail(f"the rows place other unit counts than the table: {placed}")
+# --------------------------------------------------------------------------------------------------
+# Degeneration
+# --------------------------------------------------------------------------------------------------
+drops = []         # right edges of the drops onto the tracks
+inner = {}         # net: Metal1 ends of a net inside the block
+
+
+def drop(x, y_top, net):
+    y = tracks[("pair1", "track", net)][2]
+    box("Metal1", x - 0.15, y, x + 0.15, y_top)
+    via("Metal1", "Metal2", x - 0.15, y - TRACK / 2, x + 0.15, y + TRACK / 2)
+    drops.append(x + 0.15)
+
+
+columns_x = max(extents[row][2] for row in ("pair1", "pair2", "split")) + MARGIN
+x = columns_x + (len(COLUMNS) - 1) * PITCH + TRACK / 2 + MARGIN
+floor = max(tracks[("pair1", "track", net)][2] for net in ("TA", "TAIL")) + TRACK / 2
+extents["degeneration"] = [x, floor, x, floor]
+for name in BLOCK:
+    if name in RESISTORS:
+        plus, minus, w, l, segments = RESISTORS[name]
+        cell = pcell("rhigh", w=f"{w:g}u", l=f"{l / segments:g}u")
+        bounds = cell.dbbox()
+
+        # Magic measures a bent rhigh longer than the kit's model counts it, so a long resistor is
+        # drawn as straight segments in series, joined on Metal1 at alternate ends.
+        for index in range(segments):
+            shift = db.DVector(x - bounds.left + index * (w + RES_SPACE), floor - bounds.bottom)
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
+            lower, upper = sorted((pad.moved(shift) for pad in boxes(cell, "Metal1")), key=lambda pad: pad.bottom)
+            start, end = (lower, upper) if index % 2 == 0 else (upper, lower)
+            if index:
+                box("Metal1", last.left, start.bottom, start.right, start.top)
+            else:
+                first = start
+            last = end
+        bounds = db.DBox(0, bounds.bottom, segments * (w + RES_SPACE) - RES_SPACE - 2 * bounds.left, bounds.top)
+
+        # the end on a track goes down
+        if segments % 2 and ("pair1", "track", minus) in tracks:
+            plus, minus = minus, plus
+        for net, pad in zip((plus, minus), (first, last)):
+            if ("pair1", "track", net) in tracks:
+                drop(pad.center().x, pad.top, net)
+            else:
+                inner.setdefault(net, []).append(pad)
+    else:
+        kind, drain, gate, source, w, l, ng, units = DEVICES[name]
+        cell = unit(name)
+        bounds = cell.dbbox()
+        active = max(boxes(cell, "Activ"), key=lambda b: b.area())
+        x0, y0 = x - bounds.left, floor - bounds.bottom
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
+        placed[name] += 1
+
+        # gate strap and line, and the gate up to its own Metal2 track
+        polys = boxes(cell, "GatPoly")
+        gx1, gx2, edge = x0 + polys[0].left, x0 + polys[-1].right, y0 + active.top
+        box("GatPoly", gx1, edge + STRAP[0], gx2, edge + STRAP[1])
+        cuts("Cont", 0.16, 0.24, gx1 + 0.07, edge + STRAP[0] + 0.07, gx2 - 0.07, edge + STRAP[1] - 0.07)
+        box("Metal1", gx1, edge + LINE[0], gx2, edge + LINE[1])
+        middle, y = (gx1 + gx2) / 2, edge + LINE[0] + TRACK / 2
+        via("Metal1", "Metal2", middle - TRACK / 2, y - TRACK / 2, middle + TRACK / 2, y + TRACK / 2)
+        tracks[("degeneration", "track", gate)] = [middle - TRACK / 2, middle + TRACK / 2, y]
+        bounds = db.DBox(bounds.left, bounds.bottom, bounds.right, max(bounds.top, y + TRACK / 2 - y0))
+
+        strips = [strip.moved(db.DVector(x0, y0)) for strip in boxes(cell, "Metal1") if strip.height() > 0.9 * active.height()]
+        for k, strip in enumerate(strips):
+            net = (source, drain)[k % 2]
+            if ("pair1", "track", net) in tracks:
+                drop(strip.center().x, strip.bottom + TRACK, net)
+            else:
+                inner.setdefault(net, []).append(strip)
+    extents["degeneration"][2:] = [x + bounds.width(), max(extents["degeneration"][3], floor + bounds.height())]
+    x += bounds.width() + BLOCK_GAP
+
+# inner nets across, at the height of the shorter end
+for net, ends_of_net in inner.items():
+    if len(ends_of_net) != 2:
+        fail(f"the degeneration block has {len(ends_of_net)} ends on {net}")
+    left, right = sorted(ends_of_net, key=lambda b: b.left)
+    short = min(ends_of_net, key=lambda b: b.height())
+    box("Metal1", left.left, short.bottom, right.right, short.top)
+
+for net in ("TA", "TAIL"):
+    found = tracks[("pair1", "track", net)]
+    found[1] = max([found[1]] + drops)
+if extents["degeneration"][3] > extents["split"][3]:
+    fail(f"the degeneration block reaches y = {extents['degeneration'][3]:g}, above the split row")
+
+if any(placed[name] != DEVICES[name][7] for name in DEVICES if name not in ("XMT", "XMTA")) or \
+        placed["XMT"] != TAIL_UNITS // 2 or placed["XMTA"] != TAIL_UNITS // 2:
+    fail(f"the rows and the block place other unit counts than the table: {placed}")
 
 # --------------------------------------------------------------------------------------------------
 # Columns
 # --------------------------------------------------------------------------------------------------
 columns = {}
-x = max(extents[row][2] for row in ("pair1", "pair2", "split")) + MARGIN
+x = columns_x
 for net, landings in COLUMNS:
     ys = []
     for landing in landings:
