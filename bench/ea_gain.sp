@@ -12,13 +12,14 @@ iib    vin    ib     1.66u
 vref   vrefx  0      1.0
 rref   vrefx  vref   20k
 vout   vout   0      1.2
+rmode  vin    mode   10k
 
 * --------------------------------------------------------------------------------------------------
 * Amplifier and its load
 * --------------------------------------------------------------------------------------------------
 .include ../netlist/alrivo_pass.spice
-xea    vin    0      ib     vref   fb     vout   gate   d1   tail  split  alrivo_ea
-xpass  vin    gate   vout   vin                         alrivo_pass
+xea    vin    0      ib     vref   fb     vout   gate   d1     ta     tail   split  mode   alrivo_ea
+xpass  vin    gate   vout   vin                                                        alrivo_pass
 
 * --------------------------------------------------------------------------------------------------
 * Servo
