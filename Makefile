@@ -50,7 +50,7 @@ layout-png: gds
 # --------------------------------------------------------------------------------------------------
 # Sign-off of every configuration, then the project's own tests
 # --------------------------------------------------------------------------------------------------
-check: tools
+check: tools gds
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
