@@ -111,3 +111,14 @@ mismatch: tools
 	@signoff sim signoff/alrivo.toml dc --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch/dc > build/mismatch/dc.log 2>&1; \
 	  echo "signoff sim exit code $$?, log in build/mismatch/dc.log"
 	@python3 crossings/mismatch.py build/mismatch/dc/spec/values.csv --samples $(MISMATCH_SAMPLES)
+
+# --------------------------------------------------------------------------------------------------
+# Operating points and poles behind doc/design.rst, outside CI
+# --------------------------------------------------------------------------------------------------
+design-table: tools gds
+	@rm -rf build/design && mkdir -p build/design
+	@for corner in tt slow fast; do \
+	  signoff sim design/alrivo_design.toml opinfo --corner $$corner --schematic --samples 0 \
+	    --out build/design/$$corner > build/design/$$corner.log 2>&1 || { cat build/design/$$corner.log; exit 1; }; \
+	done
+	@python3 design/loop_table.py build/design

@@ -22,6 +22,11 @@ iload  vout   0      10u
 .include ../netlist/alrivo_ldo.spice
 xdut   vin    vout   0      vref   en     mode          alrivo_ldo
 
+* The operating point also has a solution with the start-up latch set (RST high), the reference
+* emptied and the ideal current load pulling VOUT below VSS, which Newton's method finds at some
+* loads. The node set starts it from regulation, where every transient bench ends.
+.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.rst)=0
+
 * --------------------------------------------------------------------------------------------------
 * Bias current replica
 * --------------------------------------------------------------------------------------------------
@@ -40,7 +45,7 @@ dc iload 10u 200u 10u
 let ibias_sleep = v(xdut.xbias.nrs) / (3 * v(nrep))
 let vlow_sleep  = vecmin(v(vout))
 let vhigh_sleep = vecmax(v(vout))
-let tail_sleep  = vecmin(v(xdut.tail))
+let tail_sleep  = min(vecmin(v(xdut.tail)), vecmin(v(xdut.ta)))
 let m4b_sleep   = vecmin(v(xdut.split) - v(xdut.gate))
 set sleep_plot = $curplot
 
@@ -51,7 +56,7 @@ dc iload 10u 5m 50u
 let ibias_active = v(xdut.xbias.nrs) / (3 * v(nrep))
 let vlow_active  = vecmin(v(vout))
 let vhigh_active = vecmax(v(vout))
-let tail_active  = vecmin(v(xdut.tail))
+let tail_active  = min(vecmin(v(xdut.tail)), vecmin(v(xdut.ta)))
 let m4b_active   = vecmin(v(xdut.split) - v(xdut.gate))
 
 * figures

@@ -21,6 +21,11 @@ iload  vout   0      5m
 .include ../netlist/alrivo_ldo.spice
 xdut   vin    vout   0      vref   en     mode          alrivo_ldo
 
+* The operating point also has a solution with the start-up latch set (RST high), the reference
+* emptied and the ideal current load pulling VOUT below VSS, which Newton's method finds at some
+* loads. The node set starts it from regulation, where every transient bench ends.
+.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.rst)=0
+
 * --------------------------------------------------------------------------------------------------
 * Bias current replica
 * --------------------------------------------------------------------------------------------------

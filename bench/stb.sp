@@ -29,9 +29,10 @@ xcout  vout   0                                         alrivo_cout
 vprobe fbea   fbdiv  dc 0 ac 0
 iprobe 0      fbea   dc 0 ac 0
 
-* The ideal current load also allows a state with the pass device off and VOUT below VSS, which
-* Newton's method finds at some loads. The node set starts it from regulation.
-.nodeset v(vout)=1.2 v(vrefi)=1.0
+* The operating point also has a solution with the start-up latch set (RST high), the reference
+* emptied and the ideal current load pulling VOUT below VSS, which Newton's method finds at some
+* loads. The node set starts it from regulation, where every transient bench ends.
+.nodeset v(vout)=1.2 v(vrefi)=1.0 v(rst)=0
 
 * --------------------------------------------------------------------------------------------------
 * Bias current replica

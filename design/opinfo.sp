@@ -28,7 +28,7 @@ xfb    vout   fbdiv  0                                  alrivo_fb
 xcout  vout   0                                         alrivo_cout
 vprobe fbea   fbdiv  dc 0 ac 0
 iprobe 0      fbea   dc 0 ac 0
-.nodeset v(vout)=1.2 v(vrefi)=1.0
+.nodeset v(vout)=1.2 v(vrefi)=1.0 v(rst)=0
 
 .control
 set noaskquit
@@ -69,10 +69,43 @@ while k < 4
   let eta = gms4b/(gms4b + gt4t)
   let cc = 2*50e-6*50e-6*1.5e-3
   let c2 = 100e-12 + cc
-  let beta = 5/6
   let fz = gms4b/(2*pi*eta*cc)
   let f0 = sqrt(gms4b*gmp/(c1*c2))/(2*pi)
   let fp2 = eta*gmp*cc/(2*pi*c1*(c2 + cc))
+
+  * kept as text, because the ac runs below switch to their own plots
+  let show = gm1*1e+06
+  set gm1_us = "$&show"
+  let show = id1*1e+06
+  set id1_ua = "$&show"
+  let show = gm3b*1e+06
+  set gm3b_us = "$&show"
+  let show = id3b*1e+06
+  set id3b_ua = "$&show"
+  let show = gm4b*1e+06
+  set gm4b_us = "$&show"
+  let show = gms4b*1e+06
+  set gms4b_us = "$&show"
+  let show = id4b*1e+06
+  set id4b_ua = "$&show"
+  let show = gt4t*1e+06
+  set gt4t_us = "$&show"
+  let show = gmp*1000
+  set gmp_ms = "$&show"
+  let show = idp*1e+06
+  set idp_ua = "$&show"
+  let show = c1*1e+12
+  set c1_pf = "$&show"
+  let show = eta*1
+  set eta = "$&show"
+  let show = fz*0.001
+  set fz_khz = "$&show"
+  let show = f0*0.001
+  set f0_khz = "$&show"
+  let show = fp2*0.001
+  set fp2_khz = "$&show"
+  let etacc = eta*cc
+  set etacc = "$&etacc"
 
   * ------------------------------------------------------------------------------------------------
   * Loop gain
@@ -94,43 +127,27 @@ while k < 4
   meas ac phugf find tph at=ugf
   let excess = tph + 90
   meas ac fex when excess=-45 fall=1
-  let gmeff = 2*pi*ugf*eta*cc/beta
-
-  let show = gm1*1e+06
-  echo "gm1_us_{$case} = $&show"
-  let show = id1*1e+06
-  echo "id1_ua_{$case} = $&show"
-  let show = gm3b*1e+06
-  echo "gm3b_us_{$case} = $&show"
-  let show = id3b*1e+06
-  echo "id3b_ua_{$case} = $&show"
-  let show = gm4b*1e+06
-  echo "gm4b_us_{$case} = $&show"
-  let show = gms4b*1e+06
-  echo "gms4b_us_{$case} = $&show"
-  let show = id4b*1e+06
-  echo "id4b_ua_{$case} = $&show"
-  let show = gt4t*1e+06
-  echo "gt4t_us_{$case} = $&show"
-  let show = gmp*1000
-  echo "gmp_ms_{$case} = $&show"
-  let show = idp*1e+06
-  echo "idp_ua_{$case} = $&show"
-  let show = c1*1e+12
-  echo "c1_pf_{$case} = $&show"
-  echo "eta_{$case} = $&eta"
-  let show = gmeff*1e+06
-  echo "gm1eff_us_{$case} = $&show"
-  let show = fz*0.001
-  echo "fz_khz_{$case} = $&show"
-  let show = f0*0.001
-  echo "f0_khz_{$case} = $&show"
-  let show = fp2*0.001
-  echo "fp2_khz_{$case} = $&show"
-  let show = ugf*0.001
-  echo "ugf_khz_{$case} = $&show"
-  let show = fex*0.001
-  echo "fex_khz_{$case} = $&show"
+  let gmeff = 2*pi*ugf*$etacc/(5/6)*1e6
+  let ugfk = ugf*1e-3
+  let fexk = fex*1e-3
+  echo "gm1_us_{$case} = $gm1_us"
+  echo "id1_ua_{$case} = $id1_ua"
+  echo "gm3b_us_{$case} = $gm3b_us"
+  echo "id3b_ua_{$case} = $id3b_ua"
+  echo "gm4b_us_{$case} = $gm4b_us"
+  echo "gms4b_us_{$case} = $gms4b_us"
+  echo "id4b_ua_{$case} = $id4b_ua"
+  echo "gt4t_us_{$case} = $gt4t_us"
+  echo "gmp_ms_{$case} = $gmp_ms"
+  echo "idp_ua_{$case} = $idp_ua"
+  echo "c1_pf_{$case} = $c1_pf"
+  echo "eta_{$case} = $eta"
+  echo "fz_khz_{$case} = $fz_khz"
+  echo "f0_khz_{$case} = $f0_khz"
+  echo "fp2_khz_{$case} = $fp2_khz"
+  echo "gm1eff_us_{$case} = $&gmeff"
+  echo "ugf_khz_{$case} = $&ugfk"
+  echo "fex_khz_{$case} = $&fexk"
   echo "phugf_{$case} = $&phugf"
   let k = k + 1
 end
