@@ -69,11 +69,11 @@ endif
 REVIEW := review_gate_cap_plus_half:loadstep:slow review_no_startup:bias:tt \
           review_no_startup:startup:tt review_no_startup:iq:tt
 
-review: tools
+review: tools gds
 	@for case in $(REVIEW); do \
 	  patch=$${case%%:*}; rest=$${case#*:}; bench=$${rest%%:*}; corner=$${rest#*:}; \
-	  dir=build/review/$$patch-$$bench-$$corner; rm -rf $$dir; mkdir -p $$dir; \
-	  cp -r netlist bench signoff $$dir/; \
+	  dir=build/review/$$patch-$$bench-$$corner; rm -rf $$dir; mkdir -p $$dir/build/gds; \
+	  cp -r netlist bench signoff layout $$dir/; cp build/gds/alrivo_ea.gds $$dir/build/gds/; \
 	  patch -s -p1 -d $$dir < tests/cases/$$patch.patch || exit 1; \
 	  echo "== $$patch, $$bench at $$corner"; \
 	  (cd $$dir && signoff sim signoff/alrivo.toml $$bench --corner $$corner --samples 0) > $$dir/sim.log 2>&1; \

@@ -22,7 +22,7 @@ iload  vout   0      {iload_val}
 xbias  vin    0      en     mode   ib     vout   rst    alrivo_bias
 xss    0      vref   vrefi  rst    gate   vout   ib     alrivo_ss
 xea    vin    0      ib     vrefi  fbea   vout   gate   d1   ta   tail  split  mode  alrivo_ea
-xast   vin    0      ib     d1     ta     tail   split  vout   alrivo_assist
+xast   vin    0      ib     d1     ta     tail   split  vout   gate   mode   alrivo_assist
 xpass  vin    gate   vout   en                          alrivo_pass
 xfb    vout   fbdiv  0                                  alrivo_fb
 xcout  vout   0                                         alrivo_cout

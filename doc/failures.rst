@@ -2,8 +2,8 @@
 Alrivo design failures
 ======================
 
-Each entry below is a failure met while the first cut was designed, with its cause and the fix
-that is now in the netlists. Figures come from single benches run at the named corner on the
+Each entry below is a failure met while the regulator was designed, with its cause and the fix
+that is now in the netlists, or the attempts made where the row is still open. Figures come from single benches run at the named corner on the
 schematic, outside CI, unless the entry names the sign-off run.
 
 1. Ringing of the indirect loop
@@ -94,10 +94,88 @@ that show it are listed in the pending list of the sign-off configuration.
 11. Line steps
 ==============
 
-In the sign-off run, a VIN step of 0.3 V in 1 us moves the output by up to 220 mV in sleep at
-200 uA, in both directions. A single linestep run at tt shows that GATE follows VIN closely, but the pass device changes its current through its output
-conductance (about 15 uA for 0.3 V at 200 uA) faster than the sleep loop can correct, and 100 pF
-then moves by that much. In a large falling step SPLIT must also follow VIN, and Cc pushes
-Cc dVIN/dt through M4B into GATE. When VIN rises by less than about 0.7 V, the slew detector
-stays below the threshold of MDS and does not help. The fix is open, and the linestep row is
-listed in the pending list.
+In the sign-off run of the first cut, a VIN step of 0.3 V in 1 us moved the output by up to
+220 mV in sleep at 200 uA, in both directions. GATE follows VIN closely, but the pass device
+changes its current through its output conductance (about 15 uA for 0.3 V at 200 uA) faster than
+the sleep loop can correct, and 100 pF then moves by that much. In a large falling step SPLIT must
+also follow VIN, and Cc pushes Cc dVIN/dt through M4B into GATE. Three attempts were made, each a
+single linestep run at the slow corner on the schematic:
+
+1. The VIN slew detector of the first cut (MVS into SPLIT, MSNK on VOUT): 220 mV.
+2. The slew detector at twice its gain (MVS 24 um, MSNK 400 um), after the degeneration of entry
+   14 had lowered the sleep UGF: 240.3 mV, against 240.3 mV without the change.
+3. A 1 pF MIM from GATE to VIN, so that GATE follows a VIN step more closely: 239.3 mV.
+
+Neither path reaches the cause, which is the pass device's output conductance against a sleep loop
+of 56 kHz at the slow corner. The row line_transient stays in the pending list with 240 mV as its
+best figure. A longer pass device is the remaining route, at the cost of twice its gate
+capacitance.
+
+12. Brown-out overshoot
+=======================
+
+With VIN dipping to 0.8 V for 30 us and returning in 1 us, the loop saturates in dropout with
+GATE at VSS, and the output overshot by 33 % (sleep) and 27 % (active) at the slow corner on the
+return. Three attempts were made, each a brownout run at the slow corner on the schematic:
+
+1. The soft start of the reference, emptied by the bias start-up latch node: 33 % and 27 %. The
+   core keeps running with VIN at 0.8 V at ss and -20 C, so the latch never re-arms.
+2. A dropout detector (MGD from VOUT, gate on GATE, against an IB/80 sink) that empties the
+   reference while GATE sits near VSS: 6.2 % and 10.7 %, later 4.6 % and 9.1 % in the sign-off
+   run. It is kept in alrivo_ss.
+3. The same detector with 0.6 pF and a weaker sink on its output, to hold the reference down
+   until VIN is back: the output stayed at 0.59 V at the end of the run, because the detector no
+   longer released once VOUT had collapsed. Withdrawn.
+
+The sleep row is met. The active row stays in the pending list with 9.1 % as its best figure.
+GATE still has to rise from VSS while VIN returns in 1 us, and the amplifier pulls it up with its
+tail current alone.
+
+13. Load steps from light load
+==============================
+
+From no load or from 10 uA, a step to 5 mA in 1 us undershoots 249 mV and 191 mV at the slow
+corner, against 87 mV from 0.1 mA. The output falls about 0.2 V within the first 100 ns, before
+the loop has moved GATE out of weak inversion, so the dip is set by how fast GATE starts to move,
+not by the slew of the boost. Three attempts were made, each a loadstep run at the slow corner on
+the schematic (no load and 10 uA):
+
+1. The boost comparator's threshold raised from 53 % to 80 % of the balance current (MR 5.6 um):
+   245.8 and 188.7 mV.
+2. The boost limit doubled to 20 x IB (MBSL 800 um, MDL 80 um): 243.7 and 187.2 mV.
+3. A droop detector that pulls GATE down through a PMOS copy coupled to VOUT by 0.6 pF, with a
+   matching sink on D1, active only: the dc sweep then lost regulation at the slow corner
+   (0.10 V at 5 mA), because the detector's standby sink took more than M4 could supply.
+   Withdrawn.
+
+Both rows stay in the pending list with their best figures. The sleep step (128 mV) and the
+release (87 mV) are met.
+
+14. Loop-gain shelf above the UGF
+=================================
+
+A sweep of the loop gain over six loads per mode showed |T| flattening above the UGF and coming
+back to -1.9 dB in sleep at 30 uA at the slow corner, and a ring near 1 MHz. The phase margin read
+at the last crossing, about 100 deg, hid it. The pair and M4B carry the same current, so the zero
+gms(M4B)/(eta Cc) lies near twice the UGF, and above it the loop through Cc, M4B, GATE and the pass
+device forms a lightly damped pair. Halving Cc (-4.6 dB at worst, 45 deg at fast and 10 uA) or a
+pair of W/L = 0.5 (tail headroom 27 mV at slow, undershoot 160 mV) were rejected. The fix is a
+150 kOhm rhigh between the two tail halves, shorted through 10 kOhm and a MODE switch in active,
+which lowers the pair's gm and the UGF without touching gms(M4B).
+
+15. Boost holding itself on
+===========================
+
+With the tail split for entry 14, the boost first sank only from the M2 half. Its current then
+flowed through RS out of the M1 half, lowered the M1 current that the boost comparator watches,
+and held the boost on: the output settled 142 mV high in sleep. The boost now sinks equally from
+both halves.
+
+16. Operating point with the latch set
+======================================
+
+After the soft start was tied to the start-up latch, some operating points (dc sweep at tt and
+3.3 V, psrr and noise at tt, one stb load) converged to a state with the latch set, the reference
+emptied and the ideal current load pulling VOUT to -0.5 to -0.8 V. Every transient bench leaves
+the latch released. The benches that start from an operating point now set VOUT, the filtered
+reference and the latch node to their regulating values with .nodeset.

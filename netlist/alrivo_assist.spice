@@ -1,9 +1,9 @@
 * ==================================================================================================
-* alrivo_assist.spice    Tail boost and VIN slew detector
+* alrivo_assist.spice    Tail boost, VIN slew detector and keep-alive
 * ==================================================================================================
-* Kept apart from alrivo_ea so that the drawn core holds only the amplifier and Cc. These devices
-* act only off balance or while VIN moves, so their wiring to D1, TAIL and SPLIT is not matched.
-.subckt alrivo_assist VIN VSS IB D1 TA TAIL SPLIT VOUT
+* Kept apart from alrivo_ea so that the drawn core holds only the amplifier and Cc. The boost and
+* the slew detector act only off balance or while VIN moves, so their wiring is not matched.
+.subckt alrivo_assist VIN VSS IB D1 TA TAIL SPLIT VOUT GATE MODE
 
 * --------------------------------------------------------------------------------------------------
 * Dynamic tail boost
@@ -44,6 +44,21 @@ XMYSD  YS    IB    VSS   VSS  sg13_hv_nmos w=1u   l=4u
 XMVN   NV    YS    VSS   VSS  sg13_hv_nmos w=2u   l=1u             ; 1 x MDS
 XMVP   NV    NV    VIN   VIN  sg13_hv_pmos w=2u   l=1u
 XMVS   SPLIT NV    VIN   VIN  sg13_hv_pmos w=12u  l=1u             ; 6 x MVP, high impedance at SPLIT
+
+* --------------------------------------------------------------------------------------------------
+* Active keep-alive
+* --------------------------------------------------------------------------------------------------
+* 1.25 x IB more through each mirror half in active, taken out again at D1 and at GATE. A load
+* step from light load first pulls SPLIT down through Cc, and M4B can then hand GATE only the
+* current that it carries. With 2 uA more in M4B the step to 5 mA falls from 254 to about 144 mV
+* from no load, and from 195 to about 109 mV from 10 uA, at the slow corner. L = 2 um keeps the
+* two sinks equal over the different voltages of D1 and GATE. The output still rises about 5 mV in
+* active, because the mirror's own error now acts on more current. MODE switches the sinks off
+* in sleep, where they would cost 0.4 uA.
+XMKA   D1    IB    NKA   VSS  sg13_hv_nmos w=100u l=2u ng=10
+XMKAS  NKA   MODE  VSS   VSS  sg13_hv_nmos w=20u  l=1u
+XMKB   GATE  IB    NKB   VSS  sg13_hv_nmos w=100u l=2u ng=10
+XMKBS  NKB   MODE  VSS   VSS  sg13_hv_nmos w=20u  l=1u
 
 * --------------------------------------------------------------------------------------------------
 * Wire load estimates

@@ -64,8 +64,10 @@ XMSM   IBX  MODE IB   VSS  sg13_hv_nmos w=2u   l=1u            ; L >= 0.6 um for
 * Bleeder
 * --------------------------------------------------------------------------------------------------
 * 10 uA from VOUT in active mode keeps the pass device out of deep weak inversion at no load.
-XMBL   NBL  VBN  VSS  VSS  sg13_hv_nmos w=625u l=2u ng=64     ; 62.5 core copies
-XMSL   IBL  MODE NBL  VSS  sg13_hv_nmos w=10u  l=1u
+* MSL switches the source, so the drain of MBL stays on VOUT in sleep. Switched at the drain, the
+* 1 pF of MBL's drain took its charge from VOUT at every change to active (36 mV at 10 uA, fast).
+XMBL   IBL  VBN  NBL  VSS  sg13_hv_nmos w=625u l=2u ng=64     ; 62.5 core copies
+XMSL   NBL  MODE VSS  VSS  sg13_hv_nmos w=40u  l=1u            ; 0.25 kOhm, 7 % off the copy
 
 * --------------------------------------------------------------------------------------------------
 * Wire load estimates

@@ -5,7 +5,7 @@
 XBIAS  VIN   VSS   EN    MODE  IB    VOUT  RST                alrivo_bias
 XSS    VSS   VREF  VREFI RST   GATE  VOUT  IB                 alrivo_ss
 XEA    VIN   VSS   IB    VREFI FB    VOUT  GATE  D1  TA  TAIL  SPLIT  MODE  alrivo_ea
-XAST   VIN   VSS   IB    D1    TA    TAIL  SPLIT VOUT         alrivo_assist
+XAST   VIN   VSS   IB    D1    TA    TAIL  SPLIT VOUT  GATE  MODE  alrivo_assist
 XPASS  VIN   GATE  VOUT  EN                                   alrivo_pass
 XFB    VOUT  FB    VSS                                        alrivo_fb
 XCOUT  VOUT  VSS                                              alrivo_cout
