@@ -94,7 +94,7 @@ MISMATCH_SAMPLES := 300
 
 .PHONY: crossings mismatch
 
-crossings: tools
+crossings: tools gds
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@signoff validate $(CROSS_CONFIG)
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
@@ -105,7 +105,7 @@ crossings: tools
 	done; done
 	@python3 crossings/collect.py build/crossings --config $(CROSS_CONFIG) --benches "$(CROSS_BENCHES)" --corners "$(CROSS_CORNERS)"
 
-mismatch: tools
+mismatch: tools gds
 	@rm -rf build/mismatch && mkdir -p build/mismatch
 	@echo "== dc at tt, $(MISMATCH_SAMPLES) mismatch samples"
 	@signoff sim signoff/alrivo.toml dc --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch/dc > build/mismatch/dc.log 2>&1; \

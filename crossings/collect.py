@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROW_LINE = re.compile(r"^row (\w[\w.+-]*), (not measured|measured|met|missed)(?: on the schematic)?: (.*)$")
+ROW_LINE = re.compile(r"^row (\w[\w.+-]*), (not measured|measured|met|missed)(?: on the [\w ]+)?: (.*)$")
 ROW_VALUE = re.compile(r"^(\S+)(?: (\S+))? \(([^)]*)\) at ([^;]*)(?:; (.*))?$")
 FIGURE = re.compile(r"^\w+=\S+$")
 END_LINE = "Not a sign-off."

@@ -84,12 +84,14 @@ IB and MYD drains Y at IB/4, and the sign-off run reads 2.90 uA.
 10. Start-up at the far ends of the VIN range
 =============================================
 
-In the sign-off run, at ss with a 2.5 V or 3.3 V ramp the start-up overshoot is 8 to 11 %, and at
-ff with a 1.6 V ramp it is 5 to 6 %, although the locked corners (1.6 V at ss, 3.3 V at ff) give
-at most 4.4 %. At ss
-with a high VIN the bias starts late and its current overshoots about tenfold, and at ff with
-1.6 V only the mirror pulls GATE up when the loop leaves dropout. The fix is open, and the rows
-that show it are listed in the pending list of the sign-off configuration.
+In the sign-off run of the first cut, at ss with a 2.5 V or 3.3 V ramp the start-up overshoot was
+8 to 11 %, and at ff with a 1.6 V ramp it was 5 to 6 %, although the locked corners (1.6 V at ss,
+3.3 V at ff) gave at most 4.4 %. At ss with a high VIN the bias starts late and its current
+overshoots about tenfold, and at ff with 1.6 V only the mirror pulls GATE up when the loop leaves
+dropout. The fix is a soft start of the reference in its own cell, alrivo_ss: an RC filter of
+0.82 MOhm and 5 pF between the VREF pin and the amplifier, emptied while the bias start-up latch
+is set. The output then follows the filtered reference up, and the overshoot is under 0.02 % at
+every corner and VIN, with settling in 37 us at worst (slow).
 
 11. Line steps
 ==============
@@ -127,9 +129,18 @@ return. Three attempts were made, each a brownout run at the slow corner on the 
    until VIN is back: the output stayed at 0.59 V at the end of the run, because the detector no
    longer released once VOUT had collapsed. Withdrawn.
 
-The sleep row is met. The active row stays in the pending list with 9.1 % as its best figure.
-GATE still has to rise from VSS while VIN returns in 1 us, and the amplifier pulls it up with its
-tail current alone.
+Two more attempts followed, after the active keep-alive of entry 13 had raised the active figure
+to 16.1 % (the sinks on GATE slow its rise when VIN returns):
+
+4. A detector ten times wider (MGD 20 um) with a 40 um pull-down on the reference: 0 % in sleep
+   and 10.3 % in active. A 2 um detector with the 40 um pull-down gave 10.4 %.
+5. A MIM capacitor from VIN to GATE, so that GATE follows the returning VIN: 9.4 % with 5 pF and
+   6.1 % with 10 pF, but the load step from 0.1 mA rose to 264 and 744 mV, because the capacitor
+   adds to the gate load. Withdrawn.
+
+The detector of attempt 2 is kept. The sleep row is met and the active row stays in the pending
+list. The remaining route is an under-voltage lockout on VIN that parks GATE at VIN, as EN low
+does, but its threshold must fall between 0.8 and 1.6 V at every corner.
 
 13. Load steps from light load
 ==============================
@@ -148,8 +159,11 @@ the schematic (no load and 10 uA):
    (0.10 V at 5 mA), because the detector's standby sink took more than M4 could supply.
    Withdrawn.
 
-Both rows stay in the pending list with their best figures. The sleep step (128 mV) and the
-release (87 mV) are met.
+A fourth attempt fixed both rows. M4B can only hand GATE the current that it carries, so an
+active keep-alive now draws 1.25 x IB more through each mirror half (sinks on D1 and on GATE, L =
+2 um so that they stay equal, switched off in sleep). At the slow corner the step from no load
+fell to 144 mV and from 10 uA to 109 mV. With L = 1 um the same sinks shifted the output by up to
+15 mV, because their currents followed the different voltages of D1 and GATE.
 
 14. Loop-gain shelf above the UGF
 =================================
@@ -179,3 +193,19 @@ After the soft start was tied to the start-up latch, some operating points (dc s
 emptied and the ideal current load pulling VOUT to -0.5 to -0.8 V. Every transient bench leaves
 the latch released. The benches that start from an operating point now set VOUT, the filtered
 reference and the latch node to their regulating values with .nodeset.
+
+17. Mode change at light load
+=============================
+
+With 10 uA of load, MODE going to active dipped the output 36 mV at the fast corner. The bleeder
+switch sat between VOUT and the drain of its 625 um mirror device, so every change to active
+charged about 1 pF from VOUT. The switch now sits at the source of the mirror device, whose drain
+stays on VOUT, and the dip is 13 mV.
+
+18. Cc fault no longer caught
+=============================
+
+Once the drawn core's extracted netlist replaced the schematic, the planted fault that shrinks Cc
+in the schematic no longer changed the simulated circuit, and the faults check reported it
+uncaught. The fault now shrinks Cc in the layout script as well, and is built with make gds, so
+the extracted core carries it (29 deg at fast, active, 10 uA).

@@ -51,13 +51,13 @@ XMVS   SPLIT NV    VIN   VIN  sg13_hv_pmos w=12u  l=1u             ; 6 x MVP, hi
 * 1.25 x IB more through each mirror half in active, taken out again at D1 and at GATE. A load
 * step from light load first pulls SPLIT down through Cc, and M4B can then hand GATE only the
 * current that it carries. With 2 uA more in M4B the step to 5 mA falls from 254 to about 144 mV
-* from no load, and from 195 to about 109 mV from 10 uA, at the slow corner. L = 2 um keeps the
-* two sinks equal over the different voltages of D1 and GATE. The output still rises about 5 mV in
+* from no load, and from 195 to about 109 mV from 10 uA, at the slow corner. L = 4 um keeps the
+* two sinks equal over the different voltages of D1 and GATE, and their flicker noise low. The output still rises about 5 mV in
 * active, because the mirror's own error now acts on more current. MODE switches the sinks off
 * in sleep, where they would cost 0.4 uA.
-XMKA   D1    IB    NKA   VSS  sg13_hv_nmos w=100u l=2u ng=10
+XMKA   D1    IB    NKA   VSS  sg13_hv_nmos w=200u l=4u ng=20       ; 1.25 x IB
 XMKAS  NKA   MODE  VSS   VSS  sg13_hv_nmos w=20u  l=1u
-XMKB   GATE  IB    NKB   VSS  sg13_hv_nmos w=100u l=2u ng=10
+XMKB   GATE  IB    NKB   VSS  sg13_hv_nmos w=200u l=4u ng=20
 XMKBS  NKB   MODE  VSS   VSS  sg13_hv_nmos w=20u  l=1u
 
 * --------------------------------------------------------------------------------------------------

@@ -46,12 +46,13 @@ XRA    NSW   TAIL  VSS        rhigh        w=1u   l=7.3u           ; 10 kOhm, ac
 * --------------------------------------------------------------------------------------------------
 * Split-length mirror
 * --------------------------------------------------------------------------------------------------
-* L(top)/L(bottom) = 5 at equal width, so eta is near 0.83. The wide, short bottom halves sit near
-* weak inversion, so gms(M4B) is near I/Ut. The top halves run in triode with W/L = 32, which
-* leaves M4B 0.1 V above its saturation voltage at the lowest pass VSG (ff, 85 C, no load).
-XM3T   S3    D1    VIN   VIN  sg13_hv_pmos w=80u  l=2.5u ng=8
+* L(top)/L(bottom) = 5, so eta is near 0.9 with the top halves in triode. The wide, short bottom
+* halves sit near weak inversion, so gms(M4B) is near I/Ut. The top halves are 1.5 times wider
+* than the bottom ones, which keeps M4B 0.1 V above its saturation voltage at the lowest pass VSG
+* (ff, 85 C, 10 uA in active) with the active keep-alive of alrivo_assist in the mirror.
+XM3T   S3    D1    VIN   VIN  sg13_hv_pmos w=120u l=2.5u ng=12
 XM3B   D1    D1    S3    VIN  sg13_hv_pmos w=80u  l=0.5u ng=8
-XM4T   SPLIT D1    VIN   VIN  sg13_hv_pmos w=80u  l=2.5u ng=8
+XM4T   SPLIT D1    VIN   VIN  sg13_hv_pmos w=120u l=2.5u ng=12
 XM4B   GATE  D1    SPLIT VIN  sg13_hv_pmos w=80u  l=0.5u ng=8
 
 * --------------------------------------------------------------------------------------------------
