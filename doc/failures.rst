@@ -209,3 +209,11 @@ Once the drawn core's extracted netlist replaced the schematic, the planted faul
 in the schematic no longer changed the simulated circuit, and the faults check reported it
 uncaught. The fault now shrinks Cc in the layout script as well, and is built with make gds, so
 the extracted core carries it (29 deg at fast, active, 10 uA).
+
+19. Boost detector after a mirror change
+========================================
+
+When the mirror's top halves were widened by half, the boost's copy of the M3 current (MC) kept
+its old top width and fell from 1/20 to 1/30 of the mirror current. The comparator then sat near
+its threshold in regulation, the boost drew current, and the sleep ground current rose from 2.65
+to 2.79 uA (iq bench at tt, 3.3 V). The copy's top half is now widened in the same ratio.

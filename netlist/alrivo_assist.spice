@@ -14,7 +14,7 @@
 * block the boost while IB is off, where X floats low and MY would otherwise conduct. The boost
 * goes equally into both tail halves, because into TAIL alone it would flow through RS out of
 * the M1 side and hold itself on.
-XMCT   SC    D1    VIN   VIN  sg13_hv_pmos w=4u   l=2.5u          ; 1/20 of M3
+XMCT   SC    D1    VIN   VIN  sg13_hv_pmos w=6u   l=2.5u          ; 1/20 of M3, top and bottom
 XMCB   X     D1    SC    VIN  sg13_hv_pmos w=4u   l=0.5u
 XMR    X     IB    VSS   VSS  sg13_hv_nmos w=3.75u l=1u            ; IB/10.7, 1.3% of the tail
 XMY    Y     X     VIN   VIN  sg13_hv_pmos w=0.5u l=2u
