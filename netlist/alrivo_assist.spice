@@ -48,16 +48,17 @@ XMVS   SPLIT NV    VIN   VIN  sg13_hv_pmos w=12u  l=1u             ; 6 x MVP, hi
 * --------------------------------------------------------------------------------------------------
 * Active keep-alive
 * --------------------------------------------------------------------------------------------------
-* 1.25 x IB more through each mirror half in active, taken out again at D1 and at GATE. A load
-* step from light load first pulls SPLIT down through Cc, and M4B can then hand GATE only the
-* current that it carries. With 2 uA more in M4B the step to 5 mA falls from 254 to about 144 mV
-* from no load, and from 195 to about 109 mV from 10 uA, at the slow corner. L = 4 um keeps the
-* two sinks equal over the different voltages of D1 and GATE, and their flicker noise low. The output still rises about 5 mV in
-* active, because the mirror's own error now acts on more current. MODE switches the sinks off
-* in sleep, where they would cost 0.4 uA.
-XMKA   D1    IB    NKA   VSS  sg13_hv_nmos w=200u l=4u ng=20       ; 1.25 x IB
+* About 1.5 x IB (2.5 uA) more through each mirror half in active, taken out again at D1 and at
+* GATE. A load step from light load first pulls SPLIT down through Cc, and M4B can then hand GATE
+* only the current that it carries. With the extra current in M4B the step to 5 mA falls from 254
+* to about 135 mV from no load, and from 195 to about 105 mV from 10 uA, at the slow corner.
+* L = 4 um keeps the two sinks equal over the different voltages of D1 and GATE, and their
+* flicker noise low; at that length they carry 1.5 times their W/L ratio to the 1 um reference.
+* The output rises about 5 mV in active, because the mirror's own error acts on more current.
+* MODE switches the sinks off in sleep.
+XMKA   D1    IB    NKA   VSS  sg13_hv_nmos w=160u l=4u ng=16
 XMKAS  NKA   MODE  VSS   VSS  sg13_hv_nmos w=20u  l=1u
-XMKB   GATE  IB    NKB   VSS  sg13_hv_nmos w=200u l=4u ng=20
+XMKB   GATE  IB    NKB   VSS  sg13_hv_nmos w=160u l=4u ng=16
 XMKBS  NKB   MODE  VSS   VSS  sg13_hv_nmos w=20u  l=1u
 
 * --------------------------------------------------------------------------------------------------
