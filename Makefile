@@ -3,7 +3,7 @@
 # ==================================================================================================
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc stb loadstep iq startup psrr noise bias modes linestep
+BENCHES := dc stb loadstep iq startup psrr noise bias modes linestep brownout
 PYTEST  := $(wildcard tests/test_*.py)
 
 .PHONY: all sim check review tools gds layout-png clean $(addprefix sim-,$(BENCHES))
@@ -22,13 +22,13 @@ tools:
 # --------------------------------------------------------------------------------------------------
 # Every bench at the typical corner, mismatch left out
 # --------------------------------------------------------------------------------------------------
-sim: tools $(addprefix sim-,$(BENCHES))
+sim: tools gds $(addprefix sim-,$(BENCHES))
 	@for bench in $(BENCHES); do \
 	  echo; echo "== $$bench, typical corner, schematic"; \
 	  cat build/signoff/alrivo.sim.$$bench/spec/table.md; \
 	done
 
-$(addprefix sim-,$(BENCHES)): sim-%: tools
+$(addprefix sim-,$(BENCHES)): sim-%: tools gds
 	@mkdir -p build && signoff sim signoff/alrivo.toml $* --corner tt --samples 0 > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
 
 # --------------------------------------------------------------------------------------------------

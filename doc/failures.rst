@@ -160,15 +160,18 @@ the schematic (no load and 10 uA):
    Withdrawn.
 
 A fourth attempt fixed both rows. M4B can only hand GATE the current that it carries, so an
-active keep-alive now draws 1.25 x IB more through each mirror half (sinks on D1 and on GATE, L =
-2 um so that they stay equal, switched off in sleep). At the slow corner the step from no load
-fell to 144 mV and from 10 uA to 109 mV. With L = 1 um the same sinks shifted the output by up to
-15 mV, because their currents followed the different voltages of D1 and GATE.
+active keep-alive now draws about 1.5 x IB more through each mirror half (sinks on D1 and on GATE,
+switched off in sleep). With 1 um sinks the output shifted by up to 15 mV, because their currents
+followed the different voltages of D1 and GATE; 2 um sinks shifted it 5 mV but raised the noise
+to 63.7 uVrms at fast, over the 60 uVrms stretch row; 4 um sinks keep both in hand. The extra
+current in the mirror also took M4B's headroom at fast to 221 mV, under its 230 mV row, so the
+mirror's top halves are now 1.5 times wider than the bottom ones (244 mV). In the sign-off run at
+commit b24db3e the step from no load is 137 mV and from 10 uA 105 mV at the slow corner.
 
 14. Loop-gain shelf above the UGF
 =================================
 
-A sweep of the loop gain over six loads per mode showed |T| flattening above the UGF and coming
+A sweep of the loop gain over six loads per mode showed \|T\| flattening above the UGF and coming
 back to -1.9 dB in sleep at 30 uA at the slow corner, and a ring near 1 MHz. The phase margin read
 at the last crossing, about 100 deg, hid it. The pair and M4B carry the same current, so the zero
 gms(M4B)/(eta Cc) lies near twice the UGF, and above it the loop through Cc, M4B, GATE and the pass

@@ -9,77 +9,101 @@ current, and an active mode carries 10 uA to 5 mA with a faster loop.
 The loop is a single-stage error amplifier driving a segmented hv PMOS pass device. It is
 compensated indirectly: the compensation capacitor Cc is taken from VOUT into the low-impedance
 split node of a split-length PMOS mirror, on the output side, so no capacitor bridges the pass
-gate and the right-half-plane zero of Miller compensation is absent. A beta-multiplier bias with
-its own start-up feeds the amplifier, and MODE scales its output tenfold.
+gate and the right-half-plane zero of Miller compensation is absent. The input pair is degenerated
+by a resistor between its two tail halves, more in sleep than in active, which keeps the split
+node's zero well above the loop's crossover. A beta-multiplier bias with its own start-up feeds the
+amplifier, MODE scales its output tenfold, and the reference is soft-started inside the macro.
 
 ```
- VIN ──┬─────────────────────┬───────────────────────────────────┬───────────────┐
-       │                     │                                   │               │
- EN ───┼─►┌─────────────┐ IB ├─►┌─────────────────────────┐ GATE ├─►┌────────────┴─┐
- MODE ─┴─►│ alrivo_bias ├────┴─►│ alrivo_ea               ├──────┴─►│ alrivo_pass  │
-          │ beta mult.  │       │ NMOS pair, 12 uA tail   │         │ 20 x 100 um  │
-          │ start-up    │       │ split-length mirror     │◄─ VOUT  │ hv PMOS      │
-          │ x10 output  │       │ Cc 7.5 pF to SPLIT      │         │ EN pull-up   │
-          └──────┬──────┘       │ boost, VIN slew sensing │         └──────┬───────┘
-                 │ IBL          └───┬──────────┬──────────┘                │
-                 │ (active)         │ VREF     │ FB                        │
-                 └──────────────────┼──────────┼───────────────────────────┴────► VOUT
- VREF 1.00 V, 20 kOhm ──────────────┘          │      ┌────────────┐  ┌──────────────┐
-                                               └──────┤ alrivo_fb  │  │ alrivo_cout  │
-                                                      │ rhigh 1:5  │  │ 100 pF MIM   │
- VSS ─────────────────────────────────────────────────┴────────────┴──┴──────────────┘
+ VIN ──┬──────────────────────────┬────────────────────────────────────┬───────────────┐
+       │                          │                                    │               │
+ EN ───┼─►┌─────────────┐ IB      ├─►┌──────────────────────────┐ GATE ├─►┌────────────┴─┐
+ MODE ─┴─►│ alrivo_bias ├─────────┴─►│ alrivo_ea (drawn)        ├──────┴─►│ alrivo_pass  │
+          │ beta mult.  │            │ NMOS pair, 11.6 uA tail  │         │ 20 x 100 um  │
+          │ start-up    │  RST       │ RS 150 k / 9 k (MODE)    │◄─ VOUT  │ hv PMOS      │
+          │ x10 output  ├──┐         │ split-length mirror      │         │ EN pull-up   │
+          └──────┬──────┘  │         │ Cc 7.5 pF to SPLIT       │         └──────┬───────┘
+                 │ IBL     │         └──┬──────────┬────────┬───┘                │
+                 │(active) │  ┌─────────┴──┐  FB   │  D1, TA, TAIL, SPLIT        │
+                 │         └─►│ alrivo_ss  │       │  ┌─────┴──────────────┐     │
+ VREF 1.00 V ────┼───────────►│ RC soft    │       │  │ alrivo_assist      │     │
+ 20 kOhm         │            │ start      │       │  │ boost, slew sense, │     │
+                 │            └────────────┘       │  │ active keep-alive  │     │
+                 └─────────────────────────────────┼──┴────────────────────┴─────┴────► VOUT
+                                                   │      ┌────────────┐  ┌──────────────┐
+                                                   └──────┤ alrivo_fb  │  │ alrivo_cout  │
+                                                          │ rhigh 1:5  │  │ 100 pF MIM   │
+ VSS ─────────────────────────────────────────────────────┴────────────┴──┴──────────────┘
 ```
 
 ## 1. Results
 
 The table below gives every figure of the specification and the main figures of the design. All
-of them come from one run, `signoff run signoff/alrivo.toml`, on the schematic netlists with
-estimated wire loads; no layout has been drawn or extracted yet. The typical column is the tt
-corner (2.5 V, 27 C) unless a VIN is named, and the worst column names the corner that gave it.
-Corners are tt (tt, 2.5 V, 27 C), slow (ss, 1.6 V, -20 C, wcs passives) and fast (ff, 3.3 V,
-85 C, bcs passives). The output rows also sweep VIN over 1.6 and 3.3 V and temperature over -20,
-27 and 85 C at each corner, and the mismatch rows run 30 fixed seeds at tt.
+of them come from one run of `signoff run signoff/alrivo.toml` at commit b24db3e, in which every
+bench simulates the extracted netlist of the drawn core alrivo_ea together with the schematics of
+the other cells (bias, soft start, assist, pass device, divider and output capacitor) with
+estimated wire loads. Signoff labels these figures "on the schematic", because the netlist is not
+extracted whole. The figures marked "schematic" in the last column come from the schematic
+netlists alone, outside that run. The typical column is the tt corner (2.5 V, 27 C) unless a VIN
+is named, and the worst column names the corner that gave it. Corners are tt (tt, 2.5 V, 27 C),
+slow (ss, 1.6 V, -20 C, wcs passives) and fast (ff, 3.3 V, 85 C, bcs passives). The output rows
+also sweep VIN over 1.6 and 3.3 V and temperature over -20, 27 and 85 C at each corner, and the
+mismatch rows run 30 fixed seeds at tt.
 
-| Figure                                          | Limit          | Typical       | Worst          | Worst at                 |
-|-------------------------------------------------|----------------|---------------|----------------|--------------------------|
-| Output, lowest, both load ranges                | >= 1.17 V      | 1.1992 V      | 1.1985 V       | slow, 85 C, 1.6 V        |
-| Output, highest, both load ranges               | <= 1.23 V      | 1.2013 V      | 1.2026 V       | fast, 85 C, 3.3 V        |
-| Output over 30 mismatch samples                 | 1.17 to 1.23 V | -             | 1.1929 V       | tt, 3.3 V, sample 22     |
-| Phase margin, sleep, 10 uA                      | >= 45 deg      | 97.1 deg      | 85.2 deg       | fast                     |
-| Phase margin, sleep, 200 uA                     | >= 45 deg      | 105.8 deg     | 102.5 deg      | fast                     |
-| Phase margin, active, 10 uA                     | >= 45 deg      | 79.4 deg      | 72.6 deg       | fast                     |
-| Phase margin, active, 5 mA                      | >= 45 deg      | 98.4 deg      | 96.1 deg       | fast                     |
-| Undershoot, 0.1 to 5 mA in 1 us, active         | <= 150 mV      | 55.9 mV       | 80.4 mV        | slow                     |
-| Ground current, active, no load                 | <= 40 uA       | 27.4 uA (3.3 V) | -            | tt only                  |
-| Ground current, sleep, no load                  | <= 3 uA        | 2.90 uA (3.3 V) | -            | tt only                  |
-| Start-up to 2 %, active, 10 us ramp             | <= 50 us       | 10.5 us       | 10.5 us        | fast                     |
-| Start-up to 2 %, sleep, 10 us ramp              | <= 50 us       | 12.0 us       | 12.1 us        | slow                     |
-| Start-up overshoot, active                      | <= 5 %         | 0.0 %         | 1.7 %          | slow                     |
-| Start-up overshoot, sleep                       | <= 5 %         | 1.8 %         | 4.4 %          | slow                     |
-| Bias start-up to 90 %                           | <= 20 us       | 5.1 us        | 7.9 us         | slow                     |
-| PSRR at 100 kHz, 5 mA (stretch)                 | >= 30 dB       | 17.5 dB       | 14.0 dB        | slow, unmet              |
-| Output noise, 10 Hz to 100 kHz (stretch)        | <= 60 uVrms    | 35.7 uVrms    | 36.4 uVrms     | fast                     |
-| Phase margin, sleep, no load                    | >= 35 deg      | 44.3 deg      | 38.5 deg       | fast                     |
-| Phase margin, active, no load                   | >= 40 deg      | 67.6 deg      | 65.2 deg       | fast                     |
-| Gain margin, every stb point                    | >= 10 dB       | 11.1 dB       | 11.0 dB        | slow                     |
-| Tail VDS, lowest                                | >= 100 mV      | -             | 126 mV         | slow                     |
-| M4B VSD, lowest                                 | >= 230 mV      | -             | 231 mV         | fast                     |
-| Shutdown current, EN low                        | <= 1000 nA     | 5.4 nA        | 43.8 nA        | fast                     |
-| Enable time to 98 %                             | <= 50 us       | 1.6 us        | 2.5 us         | slow                     |
-| Enable overshoot                                | <= 5 %         | 0.3 %         | 0.8 %          | fast                     |
-| Output glitch, sleep to active at 100 uA        | <= 30 mV       | 16.5 mV       | 17.3 mV        | fast                     |
-| Output glitch, active to sleep at 100 uA        | <= 30 mV       | 5.3 mV        | 6.2 mV         | fast                     |
-| Start-up overshoot, sleep, VIN 1.6, 2.5, 3.3 V  | <= 5 %         | 2.9 %         | 9.8 %          | slow, 3.3 V, unmet       |
-| Start-up overshoot, active, VIN 1.6, 2.5, 3.3 V | <= 5 %         | 2.8 %         | 10.8 %         | slow, 3.3 V, unmet       |
-| Line step, 0.3 V in 1 us, 200 uA or 5 mA        | <= 30 mV       | 179 mV        | 220 mV         | slow, sleep, unmet       |
+| Figure                                          | Limit          | Typical         | Worst      | Worst at                 |
+|-------------------------------------------------|----------------|-----------------|------------|--------------------------|
+| Output, lowest, both load ranges                | >= 1.17 V      | 1.1982 V        | 1.1969 V   | slow, 85 C, 1.6 V        |
+| Output, highest, both load ranges               | <= 1.23 V      | 1.2036 V        | 1.2073 V   | fast, 85 C, 3.3 V        |
+| Output over 30 mismatch samples                 | 1.17 to 1.23 V | -               | 1.1933 V to 1.2119 V | tt, 3.3 V, samples 18 and 22 |
+| Phase margin, sleep, 10 uA                      | >= 45 deg      | 92.9 deg        | 86.9 deg   | fast                     |
+| Phase margin, sleep, 200 uA                     | >= 45 deg      | 97.0 deg        | 95.4 deg   | fast                     |
+| Phase margin, active, 10 uA                     | >= 45 deg      | 75.7 deg        | 69.9 deg   | fast                     |
+| Phase margin, active, 5 mA                      | >= 45 deg      | 90.4 deg        | 88.8 deg   | fast                     |
+| Undershoot, 0.1 to 5 mA in 1 us, active         | <= 150 mV      | 46.1 mV         | 52.6 mV    | slow                     |
+| Ground current, active, no load                 | <= 40 uA       | 36.3 uA (3.3 V) | -          | tt only                  |
+| Ground current, sleep, no load                  | <= 3 uA        | 2.65 uA (3.3 V) | -          | tt only                  |
+| Start-up to 2 %, active, 10 us ramp             | <= 50 us       | 24.7 us         | 37.1 us    | slow                     |
+| Start-up to 2 %, sleep, 10 us ramp              | <= 50 us       | 25.3 us         | 37.7 us    | slow                     |
+| Start-up overshoot, active and sleep            | <= 5 %         | 0.0 %           | 0.04 %     | slow, 2.5 V              |
+| Bias start-up to 90 %                           | <= 20 us       | 5.2 us          | 8.0 us     | slow                     |
+| PSRR at 100 kHz, 5 mA (stretch)                 | >= 30 dB       | 15.5 dB         | 12.0 dB    | slow, unmet              |
+| Output noise, 10 Hz to 100 kHz (stretch)        | <= 60 uVrms    | 53.8 uVrms      | 54.5 uVrms | slow                     |
+| Lowest phase margin, six loads per mode         | >= 45 deg      | 75.7 deg        | 69.9 deg   | fast, active             |
+| Lowest gain margin, six loads per mode          | >= 10 dB       | 17.5 dB         | 16.6 dB    | slow, sleep              |
+| Highest loop gain above 3 x UGF                 | <= -6 dB       | -8.4 dB         | -8.3 dB    | slow, sleep              |
+| Smallest \|1 + T\|                              | >= 0.5         | 0.80            | 0.77       | slow, sleep              |
+| Phase margin, sleep, no load                    | >= 35 deg      | 54.3 deg        | 47.7 deg   | fast                     |
+| Phase margin, active, no load                   | >= 40 deg      | 66.0 deg        | 63.8 deg   | fast                     |
+| Tail VDS, lowest                                | >= 100 mV      | -               | 129 mV     | slow                     |
+| M4B VSD, lowest                                 | >= 230 mV      | -               | 244 mV     | fast                     |
+| Sleep ground current, held to 2.7 uA            | <= 2.7 uA      | 2.65 uA (3.3 V) | -          | tt only                  |
+| Load step from no load to 5 mA, active          | <= 150 mV      | 97.5 mV         | 137.3 mV   | slow                     |
+| Load step from 10 uA to 5 mA, active            | <= 150 mV      | 80.7 mV         | 105.2 mV   | slow                     |
+| Load step from 10 to 200 uA, sleep              | <= 150 mV      | 96.8 mV         | 135.5 mV   | slow                     |
+| Release from 5 mA to 10 uA, active              | <= 150 mV      | 82.2 mV         | 86.3 mV    | slow                     |
+| Shutdown current, EN low                        | <= 1000 nA     | 4.8 nA          | 49.4 nA    | fast                     |
+| Enable time to 98 %                             | <= 50 us       | 19.8 us         | 29.8 us    | slow                     |
+| Enable overshoot                                | <= 5 %         | 0.08 %          | 0.12 %     | fast                     |
+| Output glitch, sleep to active, 100 uA / 10 uA  | <= 30 mV       | 21.8 / 13.2 mV  | 28.0 / 19.3 mV | fast                 |
+| Output glitch, active to sleep, 100 uA / 10 uA  | <= 30 mV       | 13.9 / 7.8 mV   | 19.0 / 9.9 mV  | fast                 |
+| Brown-out to 0.8 V, sleep                       | <= 5 %         | 0.0 %           | 0.05 %     | fast                     |
+| Brown-out to 0.8 V, active                      | <= 5 %         | 0.0 %           | 12.0 %     | slow, unmet              |
+| Line step, 0.3 V in 1 us, 200 uA or 5 mA        | <= 30 mV       | 222 mV          | 244 mV     | slow, sleep, unmet       |
+| alrivo_ea open-loop gain into the pass gate     | >= 39 dB       | 43.8 dB         | 40.4 dB    | slow, 5 mA, extracted    |
 
 Three figures are unmet. The PSRR stretch row misses at every corner and is printed as such by
-signoff, because the loop gain at 100 kHz is only 3 to 7 with a current-sink load, as the plan
-predicted. The start-up overshoot holds at the VIN that the locked corners use (1.6 V at slow and
-3.3 V at fast), but not at the other ends of the VIN range of those corners. A 0.3 V VIN step
-moves the output by up to 220 mV in sleep, because the pass current changes through its output
-conductance faster than the sleep loop can correct it. The last two are project rows, listed in
-`signoff/pending`.
+signoff, because the loop gain at 100 kHz is only 3 to 7 with a current-sink load. A 0.3 V VIN
+step moves the output by up to 244 mV in sleep, because the pass current changes through its
+output conductance faster than the sleep loop can correct it. When VIN returns from 0.8 V in
+1 us in active mode, GATE must rise from near VSS and the output overshoots 12 % at the slow
+corner. The last two are project rows, listed in `signoff/pending` after their recorded attempts
+(Alrivo design failures, sections 11 and 12).
+
+The drawn core is signed off on its own by `signoff run signoff/alrivo_ea.toml` (SIGNOFF PASS at
+commit 552e292, whose layout is unchanged since): zero DRC errors in the kit's deck, an LVS match,
+its open-loop gain row at tt, slow and fast on the extracted netlist (last row of the table above,
+which comes from that run), and its planted layout fault caught. The cell is
+107.8 x 121.6 um. A picture of it is in `doc/alrivo_ea_layout.png`.
 
 ## 2. Pins
 
@@ -97,43 +121,55 @@ The macro has six pins, listed below in the order of the alrivo_ldo subcircuit.
 ## 3. Building and checking
 
 The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2
-kit, the kit itself under `$PDK_ROOT/ihp-sg13g2`, GNU make, Python 3 and `signoff`. Signoff is the
-project's sign-off tool. It runs every bench at every corner, holds each figure to its row and
-prints a verdict as its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`.
+kit, the kit itself under `$PDK_ROOT/ihp-sg13g2`, KLayout with the kit's PCell library, GNU make,
+Python 3 and `signoff`. Signoff is the project's sign-off tool. It runs every bench at every
+corner, holds each figure to its row and prints a verdict as its last line. Only `SIGNOFF PASS`
+is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Two commands cover normal work.
+The commands below cover normal work. The test command is `make check`.
 
-| Command      | What it does                                                                             |
-|--------------|------------------------------------------------------------------------------------------|
-| `make sim`   | runs every bench at the typical corner without mismatch and prints its table of results |
-| `make check` | runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`     |
+| Command             | What it does                                                                          |
+|---------------------|---------------------------------------------------------------------------------------|
+| `make gds`          | draws alrivo_ea with layout/alrivo_ea.py into build/gds/alrivo_ea.gds                 |
+| `make sim`          | runs every bench at the typical corner without mismatch and prints its table          |
+| `make check`        | builds the GDS, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` |
+| `make review`       | the design-review runs on patched copies, outside CI                                  |
+| `make crossings`    | the shortest bench of each block at the crossing corners, outside CI (doc/records.rst) |
+| `make mismatch`     | 300 mismatch samples of the dc bench at tt, outside CI (doc/records.rst)               |
+| `make design-table` | operating points and poles behind doc/design.rst, outside CI                          |
+| `make layout-png`   | redraws doc/alrivo_ea_layout.png from the GDS                                         |
 
-CI runs `.ci/run`, which checks for the tools and then runs `make check`. The design-review runs
-that stay outside CI are repeated with `make review`.
+CI runs `.ci/run`, which checks for the tools and then runs `make check`.
 
 ## 4. Open items
 
 The list below follows `signoff/pending`, which CI prints after every run. Its figures come from
-the same sign-off run as section 1, on the schematic.
+the same sign-off run as section 1.
 
-| Item                    | State                                                                   |
-|-------------------------|-------------------------------------------------------------------------|
-| model_dc row            | the Python model and its bench are not built yet                        |
-| start-up at other VIN   | overshoot up to 10.8 % at slow with 2.5 and 3.3 V, 5.9 % at fast, 1.6 V |
-| line step               | up to 220 mV for a 0.3 V step in 1 us, against 30 mV                    |
-| drawn error amplifier   | not drawn, so the phase margins run without the extracted core          |
-| layout fault            | comes with the drawn core                                               |
-| Python model            | not built, with its fits per corner and pytest cases                    |
-| model fault             | comes with the model                                                    |
+| Item                    | State                                                                    |
+|-------------------------|--------------------------------------------------------------------------|
+| model_dc row            | the Python model and its bench are not built yet                         |
+| Python model            | not built, with its fits per corner and pytest cases                     |
+| model fault             | comes with the model                                                     |
+| line step               | 244 mV for a 0.3 V step in 1 us, against 30 mV, after three attempts     |
+| brown-out, active       | 12.0 % at slow, against 5 %, after five attempts                         |
+
+One risk is not a row. With 1.5 pF more on GATE at the slow corner, the steps from light load
+rise to 193 to 271 mV (Alrivo design review, section 5), so the gate load of the pass device must
+stay near its estimate when that cell is drawn.
+
+There is no logic in this IP, so there is no logic bench and no digital flow.
 
 ## 5. Repository
 
-| Folder          | Contents                                                                  |
-|-----------------|---------------------------------------------------------------------------|
-| `netlist/`      | one hand-written SPICE file per leaf cell, and the top level alrivo_ldo   |
-| `bench/`        | one ngspice deck per bench                                                |
-| `signoff/`      | the locked limits, the configuration and the pending list                 |
-| `tests/faults/` | planted faults that the sign-off must catch                               |
-| `tests/cases/`  | patches for the design-review runs                                        |
-| `doc/`          | the design review and the record of design failures                       |
+| Folder          | Contents                                                                          |
+|-----------------|-----------------------------------------------------------------------------------|
+| `netlist/`      | one hand-written SPICE file per leaf cell, and the top level alrivo_ldo           |
+| `layout/`       | the klayout.db script that draws alrivo_ea and its Cc                             |
+| `bench/`        | one ngspice deck per bench                                                        |
+| `signoff/`      | the locked limits, the two configurations and the pending list                    |
+| `crossings/`    | the crossing-corner configuration and the scripts that tabulate records           |
+| `design/`       | the operating-point deck and the script behind the tables of doc/design.rst       |
+| `tests/faults/` | planted faults that the sign-off must catch                                       |
+| `tests/cases/`  | patches for the design-review runs                                                |
+| `doc/`          | loop design, design review, design failures, records and the layout picture       |
