@@ -28,10 +28,11 @@ XMT14  TA    IB    VSS   VSS  sg13_hv_nmos w=20u  l=1u ng=2
 * --------------------------------------------------------------------------------------------------
 * Input pair
 * --------------------------------------------------------------------------------------------------
-* W/L = 2 keeps gm/ID at 5 to 10 in active and holds the tail node above 0.1 V at the slow
-* corner. Gate area 40.5 um^2 each for offset.
-XM1    D1    FB    TA    VSS  sg13_hv_nmos w=9u   l=4.5u
-XM2    GATE  VREF  TAIL  VSS  sg13_hv_nmos w=9u   l=4.5u
+* W/L = 2.7 keeps gm/ID at 5 to 10 in active and holds the tail node above 0.1 V at ss and -20 C,
+* also with bcs passives, where the core current is 1.7 times that of the slow corner (W/L = 2
+* gave 84 mV there). Gate area 54 um^2 each for offset.
+XM1    D1    FB    TA    VSS  sg13_hv_nmos w=12u  l=4.5u
+XM2    GATE  VREF  TAIL  VSS  sg13_hv_nmos w=12u  l=4.5u
 
 * --------------------------------------------------------------------------------------------------
 * Degeneration
