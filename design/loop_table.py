@@ -48,20 +48,19 @@ def main(root):
             poles.append((corner, case, get("gm1eff_us"), ugf, get("fz_khz"), get("f0_khz"), get("fp2_khz"),
                           get("fex_khz"), get("fp2_khz") / ugf, get("fex_khz") / ugf, 180 + get("phugf")))
 
-    print("Operating points (amplifier and pass device)")
+    show("Operating points (amplifier and pass device)",
+         "corner case ID1 gm1 gm/ID1 ID4B gms4B gm/ID4B gm/ID3B IDp gmp C1", operating, 10)
     print()
-    header = "corner case ID1 gm1 gm/ID1 ID4B gms4B gm/ID4B gm/ID3B IDp gmp C1".split()
-    print(" ".join(f"{h:>10}" for h in header))
-    for row in operating:
-        print(f"{row[0]:>10} {row[1]:>10} " + " ".join(f"{v:10.3g}" for v in row[2:]))
-    print()
-    print("Poles, predicted and simulated (kHz)")
-    print()
-    header = "corner case gm1eff UGF fz f0 fp2_pred fp2_sim p2/UGF_pred p2/UGF_sim PM".split()
-    print(" ".join(f"{h:>11}" for h in header))
-    for row in poles:
-        print(f"{row[0]:>11} {row[1]:>11} " + " ".join(f"{v:11.3g}" for v in row[2:]))
+    show("Poles, predicted and simulated (kHz)",
+         "corner case gm1eff UGF fz f0 fp2_pred fp2_sim p2/UGF_pred p2/UGF_sim PM", poles, 11)
 
+
+def show(title, header, rows, width):
+    print(title)
+    print()
+    print(" ".join(f"{name:>{width}}" for name in header.split()))
+    for row in rows:
+        print(f"{row[0]:>{width}} {row[1]:>{width}} " + " ".join(f"{v:{width}.3g}" for v in row[2:]))
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:

@@ -206,8 +206,8 @@ MOS subcircuits compute them from w and ng.
 The first cut was then run as a user would run it, outside CI: a loop-gain sweep over 14 loads
 per mode, waveforms of the pending rows and stress transients. The table below keeps each fault
 found, its fix and the run that covers it. Results marked CI come from
-``signoff run signoff/alrivo.toml`` with the extracted alrivo_ea in the loop, at the corners tt,
-slow and fast.
+``signoff run signoff/alrivo.toml`` at commit 2005a3d, with the extracted alrivo_ea in the loop,
+at the corners tt, slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -228,8 +228,8 @@ slow and fast.
        switch and 10 kOhm (Alrivo design failures, section 14).
      - stb sweeps six log-spaced loads per mode; rows pm_lowest, gm_lowest, loop_peak and
        loop_distance per mode at every corner.
-     - CI: PM 86.9 / 69.9 deg, GM 16.6 / 18.1 dB, peak -8.3 / -9.6 dB,
-       \|1 + T\| 0.77 / 0.83 (sleep / active, worst corner).
+     - CI: PM 86.6 / 67.9 deg, GM 16.3 / 17.4 dB, peak -8.0 / -9.6 dB,
+       \|1 + T\| 0.76 / 0.82 (sleep / active, worst corner).
    * - R-5
      - high
      - Start-up at slow and 3.3 V overshoots 10.8 %: the bias starts near 1.3 V of VIN and M2
@@ -237,7 +237,7 @@ slow and fast.
      - Soft start in a new cell alrivo_ss: 0.2 MOhm and 20 pF between VREF and the amplifier,
        emptied while the bias start-up latch is set.
      - startup rows, and the overshoot rows at VIN 1.6, 2.5 and 3.3 V on every corner.
-     - CI: overshoot 0.04 % at worst, settling 37.7 us at worst (slow).
+     - CI: overshoot 0.04 % at worst, settling 37.6 us at worst (slow).
    * - R-6
      - medium
      - VIN dips to 0.8 V for 30 us and returns in 1 us; GATE sits at VSS in dropout and VOUT
@@ -245,7 +245,7 @@ slow and fast.
      - A dropout detector (MGD from VOUT, gate on GATE) empties the soft-start capacitor
        (Alrivo design failures, section 12, five attempts).
      - brownout bench, both modes, rows brownout_sleep_overshoot and brownout_active_overshoot.
-     - CI: sleep 0.05 %, met; active 12.0 % at slow, unmet and pending.
+     - CI: sleep 0.06 %, met; active 13.8 % at slow, unmet and pending.
    * - R-7
      - high
      - Steps to 5 mA from no load and from 10 uA undershoot 224 and about 190 mV at slow, because
@@ -254,8 +254,8 @@ slow and fast.
        section 13, four attempts).
      - loadstep cases from 0.1 mA, no load and 10 uA in active, 10 uA in sleep, with settling
        times; rows step_from_noload, step_from_light, step_sleep and release_overshoot.
-     - CI: 137.3 mV from no load, 105.2 mV from 10 uA, 135.5 mV in sleep, release
-       86.3 mV (worst, slow).
+     - CI: 134.9 mV from no load, 103.7 mV from 10 uA, 134.0 mV in sleep, release
+       83.6 mV (worst, slow).
    * - R-8
      - medium
      - The phase margins of 72 to 108 deg do not match a non-dominant pole at 2.2 x UGF, so the
@@ -263,7 +263,7 @@ slow and fast.
      - Equations, operating points and predicted against simulated poles in Alrivo loop design;
        the ratio is held above 2.2 by the loop-gain rows of R-4, not set to it.
      - ``make design-table`` at tt, slow and fast on the schematic.
-     - Lowest simulated p2/UGF 3.9 (active, 10 uA, fast).
+     - Lowest simulated p2/UGF 2.75 (active, 10 uA, fast).
    * - R-9
      - medium
      - Sleep ground current 2.90 uA against 3 uA.
@@ -275,20 +275,21 @@ slow and fast.
      - MODE to active at 10 uA dips 45 to 52 mV.
      - The bleeder switch moved to the source side (Alrivo design failures, section 17).
      - modes rows at 10 uA in both directions.
-     - CI: 19.3 mV to active, 9.9 mV to sleep (worst).
+     - CI: 20.7 mV to active, 9.9 mV to sleep (worst).
    * - R-11
      - medium
      - A 0.3 V VIN step in 1 us moves the output by up to 220 mV in sleep at 200 uA.
      - None found in three attempts (Alrivo design failures, section 11).
      - linestep row line_transient.
-     - CI: 244 mV at slow, unmet and pending.
+     - CI: 243 mV at slow, unmet and pending.
 
 The extracted core was also run with 1.5 pF more on GATE at the slow corner, which raises the
-gate capacitance by about half (DR-2, ``make review`` at commit b24db3e). The 0.1 to 5 mA step then
-undershoots 87.0 mV against 150 mV. The steps from light load are far more sensitive: 261 mV from
-no load, 193 mV from 10 uA and 271 mV in sleep, all over their 150 mV rows. The pass device is
+gate capacitance by about half (DR-2, ``make review`` at commit 2005a3d). The 0.1 to 5 mA step then
+undershoots 85.9 mV against 150 mV. The steps from light load are far more sensitive: 255 mV from
+no load, 190 mV from 10 uA and 267 mV in sleep, all over their 150 mV rows. The pass device is
 still a schematic with 0.2 pF of estimated gate wiring, so its drawn gate load must stay near
-that estimate.
+that estimate. The review run without the start-up kick still fails the bias, startup and iq
+benches with an error line at the same commit.
 
 6. Review of the changed plan
 =============================
@@ -315,13 +316,13 @@ Its findings and the runs that answer them are below.
      - Kept. In regulation at slow, 1.6 V and 5 mA, VOUT - GATE is 0.59 V and RD sits at 1 to
        7 mV (op runs on the schematic). The pull-down was widened to 40 um. A VIN lockout is
        the remaining route for the active brown-out.
-     - dc at slow (lowest output 1.1969 V), loadstep at slow, brownout rows.
+     - dc at slow (lowest output 1.1971 V), loadstep at slow, brownout rows.
    * - R-13
      - high
      - The degeneration cuts the GATE sink at 150 mV of undershoot from about 12 to 7 uA at
        slow, 0.1 to 5 mA.
      - The boost sinks from both halves and the active keep-alive was added for R-7.
-     - loadstep at every corner: 52.6 mV at slow.
+     - loadstep at every corner: 52.0 mV at slow.
    * - R-14
      - medium
      - The sleep ground current has no room for the new cells.
@@ -332,7 +333,7 @@ Its findings and the runs that answer them are below.
      - low
      - Tail-half mismatch now enters the offset through RS.
      - None needed: the halves are seven 40 um^2 units each, interleaved in one row.
-     - vout mismatch rows (30 samples at tt): 1.1933 to 1.2119 V.
+     - vout mismatch rows (30 samples at tt): 1.1930 to 1.2081 V.
    * - R-16
      - low
      - The plan's loop equations and budgets no longer describe the design.

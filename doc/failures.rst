@@ -220,3 +220,12 @@ When the mirror's top halves were widened by half, the boost's copy of the M3 cu
 its old top width and fell from 1/20 to 1/30 of the mirror current. The comparator then sat near
 its threshold in regulation, the boost drew current, and the sleep ground current rose from 2.65
 to 2.79 uA (iq bench at tt, 3.3 V). The copy's top half is now widened in the same ratio.
+
+20. Tail headroom at the bcs crossings
+======================================
+
+The crossing runs put ss and -20 C together with bcs passives, a case that the locked slow corner
+(wcs) leaves out. The core current there is 0.17 uA instead of 0.10 uA, the pair needs more VGS,
+and the tail node fell to 84 and 88 mV against the 100 mV row (make crossings at commit b24db3e).
+The input pair is now W/L = 12/4.5 instead of 9/4.5. The crossings at commit 2005a3d give 113 and
+109 mV there, and every row of the five benches holds at all six crossings.

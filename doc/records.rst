@@ -14,33 +14,36 @@ builds its layout from ``layout/alrivo_ea.py``, and signoff extracts it with Mag
 The other six cells (alrivo_bias, alrivo_ss, alrivo_assist, alrivo_pass, alrivo_fb and
 alrivo_cout) are schematics with estimated wire loads. Signoff therefore labels the rows "on the
 schematic", because the netlist is not extracted whole. The extracted netlist of alrivo_ea was the
-same in all 31 bench runs of both targets.
+same in all 31 bench runs of both targets, and it holds each input device at W/L = 12/4.5 as two
+6 um fingers.
 
-The netlists, layout and benches that were run are those of commit b24db3e
-(b24db3eb1f57dbec63290de0eda8507450ca58ba), with no uncommitted change to ``netlist/``,
-``layout/`` or ``bench/`` at the start or the end of either run. The crossings were started at
-that commit. The mismatch run was started at 5d94a5b (5d94a5b998eb6d7660ba35b8bf3ff2840b9ec24f),
-which changes only documents, the ``sim`` target of the Makefile and ``signoff/pending``.
+The netlists, layout and benches that were run are those of commit 2005a3d
+(2005a3df1394c8ef963b2ebf2a745e340375be2e), with no uncommitted change to ``netlist/``,
+``layout/`` or ``bench/``. Both targets were started at that commit. It widens the input pair of
+alrivo_ea from W/L = 9/4.5 to 12/4.5 for the tail headroom at ss and -20 C with bcs passives
+(Alrivo design failures, section 20).
 
 1. Runs
 =======
 
-Both runs are make targets, and both build the GDS first. The table below gives the command that
-each target runs, the number of ngspice runs behind it and its wall time, GDS build included, on
-the 8-core machine, which was shared with other jobs at the time. The crossings take one command
-for each bench and corner, 30 in all.
+Both runs are make targets, and both build the GDS first. The table below gives the command behind
+each run, the number of ngspice runs and the wall time, GDS build included, on the 8-core machine.
+The crossings take one command for each bench and corner, 30 in all. Three of them were repeated
+alone after the first pass (section 3), and they have a row of their own.
 
-==================  =================================================================================  ============  ===========
-Target              Command                                                                            ngspice runs  Wall time
-==================  =================================================================================  ============  ===========
-``make crossings``  ``signoff sim crossings/alrivo_crossings.toml BENCH --corner CORNER --samples 0``  84            29 min 46 s
-``make mismatch``   ``signoff sim signoff/alrivo.toml dc --corner tt --samples 300``                   607           7 min 32 s
-==================  =================================================================================  ============  ===========
+===================  =================================================================================  ============  ===========
+Run                  Command                                                                            ngspice runs  Wall time
+===================  =================================================================================  ============  ===========
+``make crossings``   ``signoff sim crossings/alrivo_crossings.toml BENCH --corner CORNER --samples 0``  81            24 min 1 s
+Repeated stb runs    ``signoff sim crossings/alrivo_crossings.toml stb --corner CORNER --samples 0``    3             6 min 9 s
+``make mismatch``    ``signoff sim signoff/alrivo.toml dc --corner tt --samples 300``                   607           6 min 46 s
+===================  =================================================================================  ============  ===========
 
-The crossings run one bench at a time, and the bias, stb and loadstep benches are a single ngspice
-run at each corner, so most of their wall time is spent on one core. The six stb runs took
-13 min 14 s of it and the six loadstep runs 7 min 59 s. The mismatch run spreads its runs over
-all cores.
+The crossings shared the machine with a sign-off run and other jobs, and their wall times would be
+shorter on an idle machine. They run one bench at a time, and the bias, stb and loadstep
+benches are a single ngspice run at each corner, so most of their wall time is spent on one core.
+The six stb runs took 13 min 12 s and the six loadstep runs 7 min 31 s. The mismatch run spreads
+its runs over all cores, and it was started as soon as the first pass of the crossings ended.
 
 The crossing corners are not in the locked limits, and nothing new may go in ``signoff/``, since CI
 runs every configuration there. They are placed in ``crossings/alrivo_crossings.toml``, a
@@ -63,8 +66,9 @@ or the layout change.
 
 The crossing corners are listed below. The first two slow and the last three fast corners are the
 required crossings. ss_cold_3v3_bcs completes the square of VIN and passives at ss. It was added in
-the first cut for its start-up overshoot, and in this run it gives the lowest tail headroom. hbt
-follows the other passives and has no effect, because the design contains no bipolar device.
+the first cut for its start-up overshoot, and since its core current is the highest of the slow
+crossings, it gives the lowest tail headroom. hbt follows the other passives and has no effect,
+because the design contains no bipolar device.
 
 ===============  ===  =======  ========  =====  ===
 Corner           MOS  VIN (V)  Temp (C)  rhigh  MIM
@@ -103,106 +107,103 @@ suffixes _bias and _output.
 3. Crossing results
 ===================
 
-Every one of the 30 bench runs finished, and no run printed an error, so the bias started and the
-loop regulated at each crossing. The table below gives, for each bench and corner, the rows met
-out of the rows judged.
+In the final tables every one of the 30 bench runs finished, no run printed an error and every row
+was met, so the bias started and the loop regulated at each crossing. The table below gives, for
+each bench and corner, the rows met out of the rows judged.
 
 ========  ===============  ===============  ===============  ==============  ==============  ==============
 Bench     ss_cold_3v3_wcs  ss_cold_1v6_bcs  ss_cold_3v3_bcs  ff_hot_1v6_bcs  ff_hot_1v6_wcs  ff_hot_3v3_wcs
 ========  ===============  ===============  ===============  ==============  ==============  ==============
 bias      pass 3/3         pass 3/3         pass 3/3         pass 3/3        pass 3/3        pass 3/3
-dc        pass 7/7         fail 6/7         fail 6/7         pass 7/7        pass 7/7        pass 7/7
+dc        pass 7/7         pass 7/7         pass 7/7         pass 7/7        pass 7/7        pass 7/7
 stb       pass 16/16       pass 16/16       pass 16/16       pass 16/16      pass 16/16      pass 16/16
 startup   pass 9/9         pass 9/9         pass 9/9         pass 9/9        pass 9/9        pass 9/9
 loadstep  pass 7/7         pass 7/7         pass 7/7         pass 7/7        pass 7/7        pass 7/7
 ========  ===============  ===============  ===============  ==============  ==============  ==============
 
-The worst value of each row at each corner is given below. A value marked x misses its row. The
-script prints loop_distance with one decimal. Its values lie between 0.78 (sleep,
-ss_cold_3v3_wcs) and 0.87 (active, ss_cold_1v6_bcs and ss_cold_3v3_bcs).
+The worst value of each row at each corner is given below. A value marked x would miss its row,
+and none is marked. The script prints loop_distance with one decimal. Its values lie between 0.78
+(sleep, ss_cold_3v3_wcs) and 0.86 (active, ss_cold_1v6_bcs and ss_cold_3v3_bcs).
 
 ============================  =================  ===============  ===============  ===============  ==============  ==============  ==============
 Row                           Limit              ss_cold_3v3_wcs  ss_cold_1v6_bcs  ss_cold_3v3_bcs  ff_hot_1v6_bcs  ff_hot_1v6_wcs  ff_hot_3v3_wcs
 ============================  =================  ===============  ===============  ===============  ==============  ==============  ==============
 bias_startup                  <= 20 us           4.4              8.0              4.4              6.9             6.7             3.8
 bias_bias                     0.064 to 0.352 uA  0.103            0.165            0.176            0.302           0.176           0.184
-bias_output                   1.17 to 1.23 V     1.2030           1.2042           1.2042           1.2067          1.2054          1.2066
-regulation_typical_low        >= 1.17 V          1.1978           1.1973           1.1982           1.1983          1.1977          1.1981
-regulation_typical_high       <= 1.23 V          1.2032           1.2038           1.2038           1.2062          1.2049          1.2059
-vout_low                      >= 1.17 V          1.1969           1.1973           1.1973           1.1982          1.1977          1.1977
-vout_high                     <= 1.23 V          1.2056           1.2067           1.2067           1.2073          1.2059          1.2059
+bias_output                   1.17 to 1.23 V     1.2027           1.2038           1.2038           1.2062          1.2050          1.2061
+regulation_typical_low        >= 1.17 V          1.1980           1.1975           1.1983           1.1985          1.1979          1.1983
+regulation_typical_high       <= 1.23 V          1.2029           1.2035           1.2035           1.2057          1.2045          1.2054
+vout_low                      >= 1.17 V          1.1971           1.1975           1.1975           1.1983          1.1979          1.1979
+vout_high                     <= 1.23 V          1.2051           1.2061           1.2061           1.2066          1.2054          1.2054
 dc_bias                       0.064 to 0.352 uA  0.103            0.165            0.176            0.302           0.176           0.184
-tail_headroom                 >= 100 mV          127.4            88.2 x           84.4 x           127.9           191.3           188.6
-mirror_headroom               >= 230 mV          545.5            553.2            546.5            251.2           251.1           244.5
-pm_sleep_light                >= 45 deg          95.4             92.7             92.1             87.4            92.7            92.3
-pm_sleep_full                 >= 45 deg          97.7             96.6             96.2             95.7            97.4            97.1
-pm_active_light               >= 45 deg          80.7             75.6             75.2             69.5            75.3            75.4
-pm_active_full                >= 45 deg          91.3             89.4             89.2             88.8            91.2            91.2
+tail_headroom                 >= 100 mV          149.2            112.6            109.2            164.4           222.7           220.5
+mirror_headroom               >= 230 mV          545.4            553.0            546.3            251.2           251.1           244.6
+pm_sleep_light                >= 45 deg          95.5             92.6             92.0             87.0            92.7            92.2
+pm_sleep_full                 >= 45 deg          97.9             96.8             96.3             95.8            97.6            97.2
+pm_active_light               >= 45 deg          79.6             74.0             73.6             67.4            73.7            73.9
+pm_active_full                >= 45 deg          91.0             89.0             88.7             88.3            90.8            90.9
 stb_bias                      0.064 to 0.352 uA  0.103            0.165            0.176            0.302           0.176           0.184
-stb_output                    1.17 to 1.23 V     1.2037           1.2042           1.2042           1.2067          1.2055          1.2067
-pm_sleep_noload               >= 35 deg          61.7             59.1             58.5             47.7            50.6            50.7
-pm_active_noload              >= 40 deg          69.5             66.4             66.8             62.6            65.3            66.3
-pm_lowest_sleep               >= 45 deg          95.4             92.7             92.1             87.4            92.7            92.3
-gm_lowest_sleep               >= 10 dB           17.0             17.4             17.7             18.3            17.5            17.8
-loop_peak_sleep               <= -6 dB           -8.5             -8.3             -8.3             -8.4            -8.1            -8.4
+stb_output                    1.17 to 1.23 V     1.2034           1.2038           1.2038           1.2062          1.2051          1.2062
+pm_sleep_noload               >= 35 deg          60.8             57.9             57.3             46.5            49.6            49.8
+pm_active_noload              >= 40 deg          67.7             64.2             64.7             60.2            63.2            64.3
+pm_lowest_sleep               >= 45 deg          95.5             92.6             92.0             87.0            92.7            92.2
+gm_lowest_sleep               >= 10 dB           16.8             17.0             17.4             17.9            17.2            17.5
+loop_peak_sleep               <= -6 dB           -8.3             -8.3             -8.3             -8.3            -8.1            -8.1
 loop_distance_sleep           >= 0.5             0.8              0.8              0.8              0.8             0.8             0.8
-pm_lowest_active              >= 45 deg          80.7             75.6             75.2             69.5            75.3            75.4
-gm_lowest_active              >= 10 dB           17.9             19.6             19.3             20.5            18.8            18.0
-loop_peak_active              <= -6 dB           -9.5             -9.9             -10.0            -9.9            -9.6            -9.5
-loop_distance_active          >= 0.5             0.9              0.9              0.9              0.8             0.9             0.9
-startup_active_time           <= 50 us           33.5             23.0             19.3             18.7            29.8            27.0
-startup_sleep_time            <= 50 us           34.3             23.4             20.0             19.2            30.6            27.9
+pm_lowest_active              >= 45 deg          79.6             74.0             73.6             67.4            73.7            73.9
+gm_lowest_active              >= 10 dB           17.2             18.9             18.4             19.8            18.1            17.3
+loop_peak_active              <= -6 dB           -9.7             -9.7             -9.8             -9.8            -9.5            -9.6
+loop_distance_active          >= 0.5             0.8              0.9              0.9              0.8             0.8             0.8
+startup_active_time           <= 50 us           33.5             23.0             19.3             18.6            29.8            27.0
+startup_sleep_time            <= 50 us           34.2             23.3             19.9             19.3            30.5            27.9
 startup_active_overshoot      <= 5 %             0.0              0.0              0.0              0.0             0.0             0.0
 startup_sleep_overshoot       <= 5 %             0.0              0.0              0.0              0.0             0.0             0.1
 startup_bias                  0.064 to 0.352 uA  0.103            0.165            0.176            0.302           0.176           0.184
-startup_output                1.17 to 1.23 V     1.2037           1.2042           1.2042           1.2067          1.2055          1.2067
+startup_output                1.17 to 1.23 V     1.2034           1.2038           1.2038           1.2062          1.2051          1.2062
 startup_sleep_overshoot_vin   <= 5 %             0.0              0.0              0.0              0.0             0.1             0.1
 startup_active_overshoot_vin  <= 5 %             0.0              0.0              0.0              0.0             0.0             0.0
-startup_time_vin              <= 50 us           37.7             23.4             23.4             19.2            30.6            30.6
-undershoot                    <= 150 mV          48.0             44.8             43.0             47.8            52.7            49.7
+startup_time_vin              <= 50 us           37.6             23.3             23.3             19.3            30.5            30.5
+undershoot                    <= 150 mV          47.4             42.7             41.0             45.9            52.1            49.1
 loadstep_bias                 0.064 to 0.352 uA  0.103            0.165            0.176            0.302           0.176           0.184
-loadstep_output               1.17 to 1.23 V     1.2037           1.2042           1.2042           1.2067          1.2055          1.2067
-step_from_noload              <= 150 mV          118.7            88.5             80.0             85.8            117.0           106.7
-step_from_light               <= 150 mV          92.2             74.7             67.9             76.0            96.4            90.4
-step_sleep                    <= 150 mV          120.9            77.8             70.0             76.3            123.8           114.6
-release_overshoot             <= 150 mV          82.8             78.5             74.6             80.3            90.8            86.3
+loadstep_output               1.17 to 1.23 V     1.2034           1.2038           1.2038           1.2062          1.2051          1.2062
+step_from_noload              <= 150 mV          117.0            87.0             78.4             84.4            115.4           105.0
+step_from_light               <= 150 mV          91.2             73.3             66.4             74.7            95.4            89.3
+step_sleep                    <= 150 mV          119.7            77.0             69.3             75.6            122.6           113.6
+release_overshoot             <= 150 mV          80.1             75.1             71.3             76.5            87.5            83.2
 ============================  =================  ===============  ===============  ===============  ==============  ==============  ==============
 
-Every missed row is listed below with the point of its worst value.
+In the first pass of ``make crossings`` the stb runs at ff_hot_1v6_bcs, ff_hot_1v6_wcs and
+ff_hot_3v3_wcs failed with "layout of alrivo_ea: there is no file build/gds/alrivo_ea.gds". Another
+job on the same working copy ran ``make gds``, which deletes the GDS before it writes it again, just
+as these three runs started, so they stopped before any ngspice run. The three runs were then
+repeated alone with the command of the target and the same ``--out`` folders, and the tables were
+collected again with ``crossings/collect.py``. Nothing in ``netlist/``, ``layout/`` or ``bench/``
+changed in between, and the repeated runs extracted the same netlist as the other 28. Every table
+of this section comes from that second collection, and it lists no failure.
 
-=====  ===============  =============  ====================================================
-Bench  Corner           Item           Result
-=====  ===============  =============  ====================================================
-dc     ss_cold_1v6_bcs  tail_headroom  missed: 88.1763 mV (at least 100) at ss_cold_1v6_bcs
-dc     ss_cold_3v3_bcs  tail_headroom  missed: 84.4396 mV (at least 100) at ss_cold_3v3_bcs
-=====  ===============  =============  ====================================================
+The tail headroom now holds at ss and -20 C with bcs passives, with 112.6 mV at 1.6 V and
+109.2 mV at 3.3 V against 100 mV. The core current there is 0.165 and 0.176 uA, against 0.103 uA
+at ss_cold_3v3_wcs, where the row gives 149.2 mV. Its margin of 9.2 mV at ss_cold_3v3_bcs is the
+smallest of any row. The runs were made without mismatch, which spreads the tail VDS at tt by
+4.2 mV sigma (section 4). The margin is about two sigma of that spread.
 
-One row misses. The tail headroom falls short at ss and -20 C with rhigh and MIM at bcs, with
-88.2 mV at 1.6 V and 84.4 mV at 3.3 V against 100 mV. The core current there is 0.165 and
-0.176 uA, against 0.103 uA at ss_cold_3v3_wcs, where the row holds with 127.4 mV. The miss follows
-the passives and not VIN. The locked slow corner pairs ss with wcs passives, so CI does not see
-this case. The runs were made without mismatch, which spreads the tail VDS at tt by 4.6 mV sigma
-(section 4).
-
-Every other row holds at every crossing. The output stays between 1.1969 V (ss_cold_3v3_wcs at
-85 C and 1.6 V) and 1.2073 V (ff_hot_1v6_bcs at 85 C and 3.3 V). The start-up overshoot is 0.1 %
-at worst, and the slowest start-up takes 37.7 us (sleep, ss_cold_3v3_wcs at 1.6 V) against 50 us.
+The output stays between 1.1971 V (ss_cold_3v3_wcs at 85 C and 1.6 V) and 1.2066 V
+(ff_hot_1v6_bcs at 85 C and 3.3 V). The start-up overshoot is 0.1 % at worst, and the slowest
+start-up takes 37.6 us (sleep, ss_cold_3v3_wcs at 1.6 V) against 50 us.
 
 The rows that hold with the least margin are given below.
 
 ===================  =========  =========  ===============  ============
 Row                  Limit      Worst      Corner           Margin
 ===================  =========  =========  ===============  ============
-mirror_headroom      >= 230 mV  244.5 mV   ff_hot_3v3_wcs   14.5 mV
+tail_headroom        >= 100 mV  109.2 mV   ss_cold_3v3_bcs  9.2 mV
+mirror_headroom      >= 230 mV  244.6 mV   ff_hot_3v3_wcs   14.6 mV
 loop_peak_sleep      <= -6 dB   -8.1 dB    ff_hot_1v6_wcs   2.1 dB
-pm_sleep_noload      >= 35 deg  47.7 deg   ff_hot_1v6_bcs   12.7 deg
-startup_time_vin     <= 50 us   37.7 us    ss_cold_3v3_wcs  12.3 us
-step_sleep           <= 150 mV  123.8 mV   ff_hot_1v6_wcs   26.2 mV
-step_from_noload     <= 150 mV  118.7 mV   ss_cold_3v3_wcs  31.3 mV
+pm_sleep_noload      >= 35 deg  46.5 deg   ff_hot_1v6_bcs   11.5 deg
+startup_time_vin     <= 50 us   37.6 us    ss_cold_3v3_wcs  12.4 us
+step_sleep           <= 150 mV  122.6 mV   ff_hot_1v6_wcs   27.4 mV
+step_from_noload     <= 150 mV  117.0 mV   ss_cold_3v3_wcs  33.0 mV
 ===================  =========  =========  ===============  ============
-
-The tail headroom miss is not mended in the netlists of this record, and no locked corner covers
-it, so it stays open until the design or the list of open items takes it up.
 
 4. Mismatch at tt
 =================
@@ -217,51 +218,63 @@ Figure                   Value
 =======================  ===============================================
 Samples read             300 at each of tt vdd=1.6, tt vdd=3.3, 600 runs
 Yield in 1.17 to 1.23 V  300 of 300 samples (100.0 %)
-Lowest VOUT (vout_min)   1.1880 V at tt vdd=1.6, sample 258
-Highest VOUT (vout_max)  1.2135 V at tt vdd=3.3, sample 199
+Lowest VOUT (vout_min)   1.1868 V at tt vdd=3.3, sample 243
+Highest VOUT (vout_max)  1.2128 V at tt vdd=3.3, sample 32
 =======================  ===============================================
 
 The spread of the two output figures at each VIN is given below, in volts except for sigma.
 
-==========  ========  ========  ==========  ===================  ===================
+==========  ========  ========  ==========  ===================  ==================
 Condition   Figure    Mean (V)  Sigma (mV)  Lowest (V)           Highest (V)
-==========  ========  ========  ==========  ===================  ===================
-tt vdd=1.6  vout_min  1.1972    3.24        1.1880 (sample 258)  1.2057 (sample 270)
-tt vdd=1.6  vout_max  1.2037    3.25        1.1951 (sample 258)  1.2121 (sample 199)
-tt vdd=3.3  vout_min  1.1977    3.48        1.1883 (sample 258)  1.2071 (sample 199)
-tt vdd=3.3  vout_max  1.2041    3.54        1.1952 (sample 258)  1.2135 (sample 199)
-==========  ========  ========  ==========  ===================  ===================
+==========  ========  ========  ==========  ===================  ==================
+tt vdd=1.6  vout_min  1.1974    3.01        1.1871 (sample 243)  1.2066 (sample 32)
+tt vdd=1.6  vout_max  1.2034    3.00        1.1938 (sample 243)  1.2125 (sample 32)
+tt vdd=3.3  vout_min  1.1979    3.22        1.1868 (sample 243)  1.2072 (sample 32)
+tt vdd=3.3  vout_max  1.2037    3.22        1.1933 (sample 243)  1.2128 (sample 32)
+==========  ========  ========  ==========  ===================  ==================
 
-The nearest limit is 7.3 sigma from the mean (vout_max at 3.3 V). The extremes keep 18.0 mV
-(1.1880 V) and 16.5 mV (1.2135 V) from the window of 1.17 to 1.23 V. The tail VDS of the same
-samples spans 125.0 to 154.9 mV at 1.6 V and 122.3 to 152.0 mV at 3.3 V (sigma 4.6 mV), against
-140.4 and 137.8 mV without mismatch. The run does not cover mismatch at the other corners, at the
+The nearest limit is 8.2 sigma from the mean (vout_max at 3.3 V). The extremes keep 16.8 mV
+(1.1868 V) and 17.2 mV (1.2128 V) from the window of 1.17 to 1.23 V. The tail VDS of the same
+samples spans 155.0 to 181.7 mV at 1.6 V and 152.7 to 179.4 mV at 3.3 V (sigma 4.2 mV), against
+167.8 and 165.6 mV without mismatch. The run does not cover mismatch at the other corners, at the
 crossings or on any transient.
 
-5. First cut
-============
+5. Earlier runs
+===============
+
+The previous version of this record ran the crossings at commit b24db3e, with the input pair at
+W/L = 9/4.5, and the mismatch run at 5d94a5b, which changed only documents, the ``sim`` target of
+the Makefile and ``signoff/pending``. Every bench run finished, but tail_headroom missed at both
+ss crossings with bcs passives, with 88.18 mV at ss_cold_1v6_bcs and 84.44 mV at ss_cold_3v3_bcs
+against 100 mV. Since the locked slow corner pairs ss with wcs passives, CI did not see the miss.
+The miss led to the wider pair of commit 2005a3d (Alrivo design failures, section 20), which
+raises the tail headroom by 22 to 37 mV across the crossings. The same change lowers the active
+phase margins by up to 2.4 deg and the load-step excursions by 0.6 to 3.8 mV, and it moves the
+output, the core current and the start-up figures by less than 1 mV, 1 nA and 0.2 us.
 
 The first version of this record was made at commit 5da5ae6 on the schematic netlists alone,
-before the core was drawn, the input pair degenerated and the reference soft-started. Its main
-figures are set against this run below.
+before the core was drawn, the input pair degenerated and the reference soft-started. The main
+figures of the three versions are set against each other below.
 
-==================================================  ========================  ==================
-Figure                                              First cut                 This run
-==================================================  ========================  ==================
-Crossing bench runs that failed                     6 of 30                   2 of 30
-Tail headroom, ss_cold_1v6_bcs and ss_cold_3v3_bcs  84.6 and 80.6 mV          88.2 and 84.4 mV
-Start-up overshoot, worst crossing                  15.0 % (ss_cold_3v3_bcs)  0.1 %
-Start-up time, worst crossing                       13.1 us                   37.7 us
-Mismatch yield                                      300 of 300                300 of 300
-VOUT over 300 samples                               1.1917 to 1.2097 V        1.1880 to 1.2135 V
-Sigma of VOUT                                       2.40 to 2.52 mV           3.24 to 3.54 mV
-Wall time, crossings                                7 min 2 s                 29 min 46 s
-Wall time, mismatch                                 5 min 56 s                7 min 32 s
-==================================================  ========================  ==================
+==================================================  ========================  ==================  ====================
+Figure                                              First cut (5da5ae6)       b24db3e             2005a3d
+==================================================  ========================  ==================  ====================
+Crossing bench runs that failed or missed a row     6 of 30                   2 of 30             0 of 30
+Tail headroom, ss_cold_1v6_bcs and ss_cold_3v3_bcs  84.6 and 80.6 mV          88.2 and 84.4 mV    112.6 and 109.2 mV
+Start-up overshoot, worst crossing                  15.0 % (ss_cold_3v3_bcs)  0.1 %               0.1 %
+Start-up time, worst crossing                       13.1 us                   37.7 us             37.6 us
+Mismatch yield                                      300 of 300                300 of 300          300 of 300
+VOUT over 300 samples                               1.1917 to 1.2097 V        1.1880 to 1.2135 V  1.1868 to 1.2128 V
+Sigma of VOUT                                       2.40 to 2.52 mV           3.24 to 3.54 mV     3.00 to 3.22 mV
+Sigma of tail VDS at tt                             not recorded              4.6 mV              4.2 mV
+Wall time, crossings                                7 min 2 s                 29 min 46 s         24 min 1 s + 6 min 9 s
+Wall time, mismatch                                 5 min 56 s                7 min 32 s          6 min 46 s
+==================================================  ========================  ==================  ====================
 
 In the first cut the start-up overshoot missed 5 % at four of the six crossings, in sleep and in
-active. Those rows now hold. The tail headroom miss at ss with bcs passives is still open. The stb
-and loadstep benches have since gained rows (16 and 7 in place of 9 and 3).
+active. Those rows now hold. The stb and loadstep benches have since
+gained rows (16 and 7 in place of 9 and 3). The 2005a3d count of failed runs is that of the final
+tables, after the three stb runs of section 3 were repeated.
 
 6. Not run
 ==========

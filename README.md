@@ -39,71 +39,75 @@ amplifier, MODE scales its output tenfold, and the reference is soft-started ins
 ## 1. Results
 
 The table below gives every figure of the specification and the main figures of the design. All
-of them come from one run of `signoff run signoff/alrivo.toml` at commit b24db3e, in which every
+of them come from one run of `signoff run signoff/alrivo.toml` at commit 2005a3d, in which every
 bench simulates the extracted netlist of the drawn core alrivo_ea together with the schematics of
 the other cells (bias, soft start, assist, pass device, divider and output capacitor) with
 estimated wire loads. Signoff labels these figures "on the schematic", because the netlist is not
-extracted whole. The figures marked "schematic" in the last column come from the schematic
-netlists alone, outside that run. The typical column is the tt corner (2.5 V, 27 C) unless a VIN
+extracted whole. The last row comes from `signoff run signoff/alrivo_ea.toml` at the same commit,
+on the extracted core alone. The typical column is the tt corner (2.5 V, 27 C) unless a VIN
 is named, and the worst column names the corner that gave it. Corners are tt (tt, 2.5 V, 27 C),
 slow (ss, 1.6 V, -20 C, wcs passives) and fast (ff, 3.3 V, 85 C, bcs passives). The output rows
 also sweep VIN over 1.6 and 3.3 V and temperature over -20, 27 and 85 C at each corner, and the
 mismatch rows run 30 fixed seeds at tt.
 
-| Figure                                          | Limit          | Typical         | Worst      | Worst at                 |
-|-------------------------------------------------|----------------|-----------------|------------|--------------------------|
-| Output, lowest, both load ranges                | >= 1.17 V      | 1.1982 V        | 1.1969 V   | slow, 85 C, 1.6 V        |
-| Output, highest, both load ranges               | <= 1.23 V      | 1.2036 V        | 1.2073 V   | fast, 85 C, 3.3 V        |
-| Output over 30 mismatch samples                 | 1.17 to 1.23 V | -               | 1.1933 V to 1.2119 V | tt, 3.3 V, samples 18 and 22 |
-| Phase margin, sleep, 10 uA                      | >= 45 deg      | 92.9 deg        | 86.9 deg   | fast                     |
-| Phase margin, sleep, 200 uA                     | >= 45 deg      | 97.0 deg        | 95.4 deg   | fast                     |
-| Phase margin, active, 10 uA                     | >= 45 deg      | 75.7 deg        | 69.9 deg   | fast                     |
-| Phase margin, active, 5 mA                      | >= 45 deg      | 90.4 deg        | 88.8 deg   | fast                     |
-| Undershoot, 0.1 to 5 mA in 1 us, active         | <= 150 mV      | 46.1 mV         | 52.6 mV    | slow                     |
-| Ground current, active, no load                 | <= 40 uA       | 36.3 uA (3.3 V) | -          | tt only                  |
-| Ground current, sleep, no load                  | <= 3 uA        | 2.65 uA (3.3 V) | -          | tt only                  |
-| Start-up to 2 %, active, 10 us ramp             | <= 50 us       | 24.7 us         | 37.1 us    | slow                     |
-| Start-up to 2 %, sleep, 10 us ramp              | <= 50 us       | 25.3 us         | 37.7 us    | slow                     |
-| Start-up overshoot, active and sleep            | <= 5 %         | 0.0 %           | 0.04 %     | slow, 2.5 V              |
-| Bias start-up to 90 %                           | <= 20 us       | 5.2 us          | 8.0 us     | slow                     |
-| PSRR at 100 kHz, 5 mA (stretch)                 | >= 30 dB       | 15.5 dB         | 12.0 dB    | slow, unmet              |
-| Output noise, 10 Hz to 100 kHz (stretch)        | <= 60 uVrms    | 53.8 uVrms      | 54.5 uVrms | slow                     |
-| Lowest phase margin, six loads per mode         | >= 45 deg      | 75.7 deg        | 69.9 deg   | fast, active             |
-| Lowest gain margin, six loads per mode          | >= 10 dB       | 17.5 dB         | 16.6 dB    | slow, sleep              |
-| Highest loop gain above 3 x UGF                 | <= -6 dB       | -8.4 dB         | -8.3 dB    | slow, sleep              |
-| Smallest \|1 + T\|                              | >= 0.5         | 0.80            | 0.77       | slow, sleep              |
-| Phase margin, sleep, no load                    | >= 35 deg      | 54.3 deg        | 47.7 deg   | fast                     |
-| Phase margin, active, no load                   | >= 40 deg      | 66.0 deg        | 63.8 deg   | fast                     |
-| Tail VDS, lowest                                | >= 100 mV      | -               | 129 mV     | slow                     |
-| M4B VSD, lowest                                 | >= 230 mV      | -               | 244 mV     | fast                     |
-| Sleep ground current, held to 2.7 uA            | <= 2.7 uA      | 2.65 uA (3.3 V) | -          | tt only                  |
-| Load step from no load to 5 mA, active          | <= 150 mV      | 97.5 mV         | 137.3 mV   | slow                     |
-| Load step from 10 uA to 5 mA, active            | <= 150 mV      | 80.7 mV         | 105.2 mV   | slow                     |
-| Load step from 10 to 200 uA, sleep              | <= 150 mV      | 96.8 mV         | 135.5 mV   | slow                     |
-| Release from 5 mA to 10 uA, active              | <= 150 mV      | 82.2 mV         | 86.3 mV    | slow                     |
-| Shutdown current, EN low                        | <= 1000 nA     | 4.8 nA          | 49.4 nA    | fast                     |
-| Enable time to 98 %                             | <= 50 us       | 19.8 us         | 29.8 us    | slow                     |
-| Enable overshoot                                | <= 5 %         | 0.08 %          | 0.12 %     | fast                     |
-| Output glitch, sleep to active, 100 uA / 10 uA  | <= 30 mV       | 21.8 / 13.2 mV  | 28.0 / 19.3 mV | fast                 |
-| Output glitch, active to sleep, 100 uA / 10 uA  | <= 30 mV       | 13.9 / 7.8 mV   | 19.0 / 9.9 mV  | fast                 |
-| Brown-out to 0.8 V, sleep                       | <= 5 %         | 0.0 %           | 0.05 %     | fast                     |
-| Brown-out to 0.8 V, active                      | <= 5 %         | 0.0 %           | 12.0 %     | slow, unmet              |
-| Line step, 0.3 V in 1 us, 200 uA or 5 mA        | <= 30 mV       | 222 mV          | 244 mV     | slow, sleep, unmet       |
-| alrivo_ea open-loop gain into the pass gate     | >= 39 dB       | 43.8 dB         | 40.4 dB    | slow, 5 mA, extracted    |
+| Figure                                         | Limit          | Typical         | Worst              | Worst at           |
+|------------------------------------------------|----------------|-----------------|--------------------|--------------------|
+| Output, lowest, both load ranges               | >= 1.17 V      | 1.1984 V        | 1.1971 V           | slow, 85 C, 1.6 V  |
+| Output, highest, both load ranges              | <= 1.23 V      | 1.2033 V        | 1.2066 V           | fast, 85 C, 3.3 V  |
+| Output over 30 mismatch samples                | 1.17 to 1.23 V | -               | 1.1930 to 1.2081 V | tt, 3.3 V          |
+| Phase margin, sleep, 10 uA                     | >= 45 deg      | 92.8 deg        | 86.6 deg           | fast               |
+| Phase margin, sleep, 200 uA                    | >= 45 deg      | 97.1 deg        | 95.5 deg           | fast               |
+| Phase margin, active, 10 uA                    | >= 45 deg      | 74.1 deg        | 67.9 deg           | fast               |
+| Phase margin, active, 5 mA                     | >= 45 deg      | 90.0 deg        | 88.4 deg           | fast               |
+| Undershoot, 0.1 to 5 mA in 1 us, active        | <= 150 mV      | 44.3 mV         | 52.0 mV            | slow               |
+| Ground current, active, no load                | <= 40 uA       | 36.4 uA (3.3 V) | -                  | tt only            |
+| Ground current, sleep, no load                 | <= 3 uA        | 2.65 uA (3.3 V) | -                  | tt only            |
+| Start-up to 2 %, active, 10 us ramp            | <= 50 us       | 24.6 us         | 37.1 us            | slow               |
+| Start-up to 2 %, sleep, 10 us ramp             | <= 50 us       | 25.2 us         | 37.6 us            | slow               |
+| Start-up overshoot, active and sleep           | <= 5 %         | 0.0 %           | 0.04 %             | slow, 2.5 V        |
+| Bias start-up to 90 %                          | <= 20 us       | 5.2 us          | 8.0 us             | slow               |
+| PSRR at 100 kHz, 5 mA (stretch)                | >= 30 dB       | 16.3 dB         | 12.7 dB            | slow, unmet        |
+| Output noise, 10 Hz to 100 kHz (stretch)       | <= 60 uVrms    | 50.3 uVrms      | 51.2 uVrms         | slow               |
+| Lowest phase margin, six loads per mode        | >= 45 deg      | 74.1 deg        | 67.9 deg           | fast, active       |
+| Lowest gain margin, six loads per mode         | >= 10 dB       | 17.2 dB         | 16.3 dB            | slow, sleep        |
+| Highest loop gain above 3 x UGF                | <= -6 dB       | -8.0 dB         | -8.0 dB            | tt, sleep          |
+| Smallest \|1 + T\|                             | >= 0.5         | 0.79            | 0.76               | slow, sleep        |
+| Phase margin, sleep, no load                   | >= 35 deg      | 53.3 deg        | 46.6 deg           | fast               |
+| Phase margin, active, no load                  | >= 40 deg      | 63.9 deg        | 61.5 deg           | fast               |
+| Tail VDS, lowest                               | >= 100 mV      | -               | 151 mV             | slow               |
+| M4B VSD, lowest                                | >= 230 mV      | -               | 244 mV             | fast               |
+| Sleep ground current, held to 2.7 uA           | <= 2.7 uA      | 2.65 uA (3.3 V) | -                  | tt only            |
+| Load step from no load to 5 mA, active         | <= 150 mV      | 96.0 mV         | 134.9 mV           | slow               |
+| Load step from 10 uA to 5 mA, active           | <= 150 mV      | 79.6 mV         | 103.7 mV           | slow               |
+| Load step from 10 to 200 uA, sleep             | <= 150 mV      | 95.9 mV         | 134.0 mV           | slow               |
+| Release from 5 mA to 10 uA, active             | <= 150 mV      | 79.0 mV         | 83.6 mV            | slow               |
+| Shutdown current, EN low                       | <= 1000 nA     | 4.8 nA          | 49.4 nA            | fast               |
+| Enable time to 98 %                            | <= 50 us       | 19.8 us         | 29.7 us            | slow               |
+| Enable overshoot                               | <= 5 %         | 0.08 %          | 0.12 %             | fast               |
+| Output glitch, sleep to active, 100 uA / 10 uA | <= 30 mV       | 21.9 / 13.6 mV  | 28.3 / 20.7 mV     | fast               |
+| Output glitch, active to sleep, 100 uA / 10 uA | <= 30 mV       | 14.1 / 7.9 mV   | 19.4 / 9.9 mV      | fast               |
+| Brown-out to 0.8 V, sleep                      | <= 5 %         | 0.0 %           | 0.06 %             | fast               |
+| Brown-out to 0.8 V, active                     | <= 5 %         | 0.0 %           | 13.8 %             | slow, unmet        |
+| Line step, 0.3 V in 1 us, 200 uA or 5 mA       | <= 30 mV       | 220 mV          | 243 mV             | slow, sleep, unmet |
+| alrivo_ea open-loop gain into the pass gate    | >= 39 dB       | 44.4 dB         | 40.9 dB            | slow, 5 mA         |
 
 Three figures are unmet. The PSRR stretch row misses at every corner and is printed as such by
 signoff, because the loop gain at 100 kHz is only 3 to 7 with a current-sink load. A 0.3 V VIN
-step moves the output by up to 244 mV in sleep, because the pass current changes through its
+step moves the output by up to 243 mV in sleep, because the pass current changes through its
 output conductance faster than the sleep loop can correct it. When VIN returns from 0.8 V in
-1 us in active mode, GATE must rise from near VSS and the output overshoots 12 % at the slow
+1 us in active mode, GATE must rise from near VSS and the output overshoots 13.8 % at the slow
 corner. The last two are project rows, listed in `signoff/pending` after their recorded attempts
 (Alrivo design failures, sections 11 and 12).
 
+Outside CI, the shortest bench of each block was run at six crossings of process, VIN,
+temperature and passives, and a 300-sample mismatch run of the dc bench at tt (`make crossings`
+and `make mismatch` at commit 2005a3d, recorded in doc/records.rst). Every row holds at every
+crossing, and all 300 samples stay within 1.1868 to 1.2128 V.
+
 The drawn core is signed off on its own by `signoff run signoff/alrivo_ea.toml` (SIGNOFF PASS at
-commit 552e292, whose layout is unchanged since): zero DRC errors in the kit's deck, an LVS match,
-its open-loop gain row at tt, slow and fast on the extracted netlist (last row of the table above,
-which comes from that run), and its planted layout fault caught. The cell is
-107.8 x 121.6 um. A picture of it is in `doc/alrivo_ea_layout.png`.
+commit 2005a3d): zero DRC errors in the kit's deck, an LVS match, its open-loop gain row at tt,
+slow and fast on the extracted netlist, and its planted layout fault caught. The cell is
+107.8 x 124.6 um. A picture of it is in `doc/alrivo_ea_layout.png`.
 
 ## 2. Pins
 
@@ -151,11 +155,11 @@ the same sign-off run as section 1.
 | model_dc row            | the Python model and its bench are not built yet                         |
 | Python model            | not built, with its fits per corner and pytest cases                     |
 | model fault             | comes with the model                                                     |
-| line step               | 244 mV for a 0.3 V step in 1 us, against 30 mV, after three attempts     |
-| brown-out, active       | 12.0 % at slow, against 5 %, after five attempts                         |
+| line step               | 243 mV for a 0.3 V step in 1 us, against 30 mV, after three attempts     |
+| brown-out, active       | 13.8 % at slow, against 5 %, after five attempts                         |
 
 One risk is not a row. With 1.5 pF more on GATE at the slow corner, the steps from light load
-rise to 193 to 271 mV (Alrivo design review, section 5), so the gate load of the pass device must
+rise to 190 to 267 mV (Alrivo design review, section 5), so the gate load of the pass device must
 stay near its estimate when that cell is drawn.
 
 There is no logic in this IP, so there is no logic bench and no digital flow.
