@@ -5,10 +5,10 @@ Alrivo design review
 The plan was checked, before any circuit was designed, for cases that would break it at the worst
 corner with real loads. The table below keeps each finding with its severity, the fix or the
 reason for none, the test or run that covers it, and what that test or run gave on the first cut.
-The results of sections 1 to 3 are on the schematic netlists of the first cut; sections 5 and 6
-hold the later repairs, run with the extracted core. Results marked CI come from
-``signoff run signoff/alrivo.toml``; results marked review come from ``make review``, which is
-outside CI.
+The results of sections 1 to 3 are on the schematic netlists of the first cut, and those marked
+CI come from its sign-off run (``signoff run signoff/alrivo.toml`` before commit 5da5ae6).
+Sections 5 and 6 hold the later repairs, run with the extracted core, and name their commits.
+Results marked review come from ``make review``, which is outside CI.
 
 1. Findings
 ===========

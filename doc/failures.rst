@@ -3,8 +3,11 @@ Alrivo design failures
 ======================
 
 Each entry below is a failure met while the regulator was designed, with its cause and the fix
-that is now in the netlists, or the attempts made where the row is still open. Figures come from single benches run at the named corner on the
-schematic, outside CI, unless the entry names the sign-off run.
+that is now in the netlists, or the attempts made where the row is still open. Figures come from
+single bench runs at the named corner, outside CI, unless the entry names a sign-off or make run.
+Entries 1 to 10 ran on the schematic of the first cut. From entry 11 on, runs made before commit
+31bd908 merged the drawn core used the schematic of alrivo_ea, and later ones its extracted
+netlist; the other cells are schematics throughout.
 
 1. Ringing of the indirect loop
 ===============================
