@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc stb loadstep iq startup psrr noise bias modes linestep brownout
 PYTEST  := $(wildcard tests/test_*.py)
 
-.PHONY: all sim check review tools gds layout-png clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim check review tools gds layout-png curves clean $(addprefix sim-,$(BENCHES))
 
 all: check
 
@@ -46,6 +46,20 @@ gds:
 
 layout-png: gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r doc/plot_layout.py
+
+# --------------------------------------------------------------------------------------------------
+# Typical curves for the datasheet, from the sign-off run that make check leaves
+# --------------------------------------------------------------------------------------------------
+CURVE_RUN     := build/signoff/alrivo/spec
+CURVE_BENCHES := dc stb loadstep startup psrr noise
+
+curves:
+	@test -d $(CURVE_RUN) || { echo "error: no $(CURVE_RUN); run make check first"; exit 1; }
+	@for bench in $(CURVE_BENCHES); do \
+	  ls $(CURVE_RUN)/$$bench/tt/curve_*.txt >/dev/null 2>&1 || \
+	    { echo "error: no curve files in $(CURVE_RUN)/$$bench/tt; run make check first"; exit 1; }; \
+	done
+	python3 doc/plot_curves.py --label "signoff run at commit $$(git rev-parse --short HEAD)" $(CURVE_RUN)
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off of every configuration, then the project's own tests

@@ -37,6 +37,8 @@ xrrep  nrep   0      0      rhigh w=1u l=80u
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 
 * sleep, 10 to 200 uA
 alterparam mode_on = 0
@@ -48,6 +50,7 @@ let vhigh_sleep = vecmax(v(vout))
 let tail_sleep  = min(vecmin(v(xdut.tail)), vecmin(v(xdut.ta)))
 let m4b_sleep   = vecmin(v(xdut.split) - v(xdut.gate))
 set sleep_plot = $curplot
+wrdata curve_dc_sleep.txt v(vout)
 
 * active, 10 uA to 5 mA
 alterparam mode_on = 1
@@ -58,6 +61,7 @@ let vlow_active  = vecmin(v(vout))
 let vhigh_active = vecmax(v(vout))
 let tail_active  = min(vecmin(v(xdut.tail)), vecmin(v(xdut.ta)))
 let m4b_active   = vecmin(v(xdut.split) - v(xdut.gate))
+wrdata curve_dc_active.txt v(vout)
 
 * figures
 let vout_min = min({$sleep_plot}.vlow_sleep, vlow_active)

@@ -30,6 +30,8 @@ xrrep  nrep   0      0      rhigh w=1u l=80u
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 
 * --------------------------------------------------------------------------------------------------
 * Cases
@@ -51,7 +53,7 @@ while k < 4
   alterparam ilow = $&lo
   alterparam ihigh = $&hi
   reset
-  save v(vout) v(xdut.xbias.nrs) v(nrep)
+  save v(vout) v(xdut.xbias.nrs) v(nrep) @iload[current]
   tran 10n 70u
   meas tran vbefore find v(vout) at=10u
   meas tran vhigh find v(vout) at=40u
@@ -87,6 +89,39 @@ while k < 4
   echo "vout_end = $&vfinal"
   if (ibias < 0.064) | (ibias > 0.352) | (vfinal < 1.17) | (vfinal > 1.23)
     echo "error: load step $case ends with bias $&ibias uA and output $&vfinal V"
+  end
+
+  * curve of the specification's step
+  * The undershoot lasts less than a microsecond, which a uniform grid of a few hundred points
+  * would clip. A point is kept for every 1 mV of VOUT or tenth of the step, and every 0.5 us.
+  if k = 0
+    let vstep = v(vout)
+    let istep = @iload[current]
+    let npoint = length(time)
+    let tkeep = vector(npoint)
+    let vkeep = vector(npoint)
+    let ikeep = vector(npoint)
+    let nkeep = 0
+    let last = 0
+    let i = 0
+    while i < npoint
+      if (i = 0) | (i = npoint - 1) | (abs(vstep[i] - vstep[last]) > 1m) | (abs(istep[i] - istep[last]) > 0.1*(hi - lo)) | (time[i] - time[last] > 0.5u)
+        let tkeep[nkeep] = time[i]
+        let vkeep[nkeep] = vstep[i]
+        let ikeep[nkeep] = istep[i]
+        let nkeep = nkeep + 1
+        let last = i
+      end
+      let i = i + 1
+    end
+    set step_plot = $curplot
+    setplot new
+    let time = {$step_plot}.tkeep[0,{$step_plot}.nkeep - 1]
+    let vout = {$step_plot}.vkeep[0,{$step_plot}.nkeep - 1]
+    let iload = {$step_plot}.ikeep[0,{$step_plot}.nkeep - 1]
+    setscale time
+    wrdata curve_loadstep_{$case}.txt vout iload
+    setplot $step_plot
   end
   let k = k + 1
 end

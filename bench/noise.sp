@@ -36,6 +36,8 @@ xrrep  nrep   0      0      rhigh w=1u l=80u
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 set loads = ( 10u 5m )
 set names = ( load_10u load_5m )
 let worst = 0
@@ -61,6 +63,12 @@ while k < 2
   echo "ibias_ua = $ibias_ua"
   echo "vout_end = $vout_v"
   let worst = max(worst, vn)
+
+  * density, from the spectrum plot made just before the totals
+  set total_plot = $curplot
+  setplot previous
+  wrdata curve_noise_{$name}.txt onoise_spectrum
+  setplot $total_plot
   let k = k + 1
 end
 echo "vn_uvrms = $&worst"

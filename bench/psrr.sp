@@ -34,6 +34,8 @@ xrrep  nrep   0      0      rhigh w=1u l=80u
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 op
 let ibias = v(xdut.xbias.nrs)/(3*v(nrep))
 let vout_op = v(vout)
@@ -47,6 +49,7 @@ let rej = -db(v(vout))
 meas ac psrr_100k_db find rej at=100k
 meas ac psrr_1k_db find rej at=1k
 meas ac psrr_1meg_db find rej at=1meg
+wrdata curve_psrr.txt rej
 echo "ibias_ua = $ibias_ua"
 echo "vout_end = $vout_v"
 .endc

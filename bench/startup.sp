@@ -29,6 +29,8 @@ xrrep  nrep   0      0      rhigh w=1u l=80u
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 set modes = ( sleep active )
 let k = 0
 while k < 2
@@ -37,7 +39,7 @@ while k < 2
   set mode = $modes[$idx]
   alterparam mode_on = $&k
   reset
-  save v(vout) v(xdut.xbias.nrs) v(nrep)
+  save v(vout) v(xdut.xbias.nrs) v(nrep) v(vin)
   tran 20n 100u uic
 
   * final values
@@ -67,6 +69,16 @@ while k < 2
   if (ibias < 0.064) | (ibias > 0.352) | (vfinal < 1.17) | (vfinal > 1.23)
     echo "error: $mode start-up ends with bias $&ibias uA and output $&vfinal V"
   end
+
+  * curve on a 0.5 us grid
+  set ramp_plot = $curplot
+  setplot new
+  compose time start=0 stop=100u lin=201
+  setscale time
+  let vin = interpolate({$ramp_plot}.v(vin))
+  let vout = interpolate({$ramp_plot}.v(vout))
+  wrdata curve_startup_{$mode}.txt vin vout
+  setplot $ramp_plot
   let k = k + 1
 end
 .endc

@@ -44,6 +44,8 @@ xrrep  nrep   0      0      rhigh w=1u l=80u
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 
 * --------------------------------------------------------------------------------------------------
 * Cases
@@ -160,6 +162,13 @@ while k < ncase
   echo "gaindc_{$case}_db = $&gaindc"
   echo "ibias_ua = $ibias_ua"
   echo "vout_end = $vout_v"
+
+  * curves at 10 uA and at the mode's full load
+  if (l = 10u) | (l = 200u) | (l = 5m)
+    let loop_db = db(tmag)
+    let loop_deg = tph
+    wrdata curve_loop_{$case}.txt loop_db loop_deg
+  end
 
   * worst of each mode over its range loads
   if l > 0
