@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc stb loadstep iq startup psrr noise bias modes linestep brownout
 PYTEST  := $(wildcard tests/test_*.py)
 
-.PHONY: all sim check review tools gds layout-png clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim check review tools gds layout-png datasheet clean $(addprefix sim-,$(BENCHES))
 
 all: check
 
@@ -122,3 +122,22 @@ design-table: tools gds
 	    --out build/design/$$corner > build/design/$$corner.log 2>&1 || { cat build/design/$$corner.log; exit 1; }; \
 	done
 	@python3 design/loop_table.py build/design
+
+# --------------------------------------------------------------------------------------------------
+# Datasheet tables from the last sign-off run
+# --------------------------------------------------------------------------------------------------
+# The label names HEAD, so run this on a build folder that make check left at HEAD, or name the run
+# with DATASHEET_RUN="signoff run at commit ...".
+DATASHEET_VALUES := build/signoff/alrivo/spec/values.csv
+DATASHEET_CORE   := build/signoff/alrivo_ea/spec/values.csv
+
+datasheet:
+	@test -f $(DATASHEET_VALUES) || { echo "error: no $(DATASHEET_VALUES); run make check first"; exit 1; }
+	@run="$(DATASHEET_RUN)"; \
+	if [ -z "$$run" ]; then \
+	  commit=$$(git rev-parse --short HEAD) || { echo "error: no git commit to name the run"; exit 1; }; \
+	  run="signoff run at commit $$commit"; \
+	fi; \
+	if [ -f $(DATASHEET_CORE) ]; then core="--core $(DATASHEET_CORE)"; \
+	else echo "note: no $(DATASHEET_CORE), so the rows of signoff/alrivo_ea.toml print as not run"; fi; \
+	python3 doc/datasheet_tables.py $(DATASHEET_VALUES) $$core --label "$$run" --output doc/datasheet_tables.rst
