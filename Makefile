@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc stb loadstep iq startup psrr noise bias modes linestep brownout
-PYTEST  := $(wildcard tests/test_*.py)
+PYTEST  := $(wildcard model/test_*.py)
 
 .PHONY: all sim check review tools gds layout-png curves datasheet design-table clean $(addprefix sim-,$(BENCHES))
 
@@ -62,9 +62,11 @@ curves:
 	python3 doc/plot_curves.py --label "signoff run at commit $$(git rev-parse --short HEAD)" $(CURVE_RUN)
 
 # --------------------------------------------------------------------------------------------------
-# Sign-off of every configuration, then the project's own tests
+# The model's own tests, then sign-off of every configuration
 # --------------------------------------------------------------------------------------------------
 check: tools gds
+	@test -n "$(PYTEST)" || { echo "error: no model/test_*.py"; exit 1; }
+	python3 -m pytest -q $(PYTEST)
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -72,9 +74,6 @@ check: tools gds
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
-ifneq ($(PYTEST),)
-	python3 -m pytest -q $(PYTEST)
-endif
 
 # --------------------------------------------------------------------------------------------------
 # Design-review runs, outside CI

@@ -1,0 +1,302 @@
+# ==================================================================================================
+# bench.py    Model bench: block runs, fit and comparison at one corner
+# ==================================================================================================
+"""Run by signoff as the command bench 'model'. Works in $SIGNOFF_DIR with the corner's
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, prints 'name = value' figures, and exits non-zero when a
+simulation, a raw file or a fit fails."""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import decks
+from .fit import (FitError, check_one_pole, fit_conductance_and_capacitance, fit_one_pole, fit_pole_over_floor, fit_transfer, highest,
+                  largest_difference, lowest)
+from .rawfile import RawFileError, read_raw
+from .regulator import VREF, Amplifier, LoopPoint, PassDevice, margins, solve_output
+from .runner import SimulationError, mismatch_header, run, write_spiceinit
+
+ROOT      = Path(__file__).resolve().parent.parent
+TOP       = ROOT / "netlist" / "alrivo_ldo.spice"
+VOUT      = decks.VOUT_HELD
+LINE_STEP = 0.1
+FREQ      = np.logspace(1, 8, 71)
+SAMPLES   = 8
+
+# Each mode's load range as the dc bench sweeps it, and the small-signal cases.
+MODES = {
+    "sleep":  {"sweep": (10e-6, 200e-6, 10e-6), "cases": {"sleep_10u": 10e-6, "sleep_200u": 200e-6}},
+    "active": {"sweep": (10e-6, 5e-3, 50e-6),   "cases": {"active_10u": 10e-6, "active_5m": 5e-3}},
+}
+SEARCH_SWEEP   = (-0.15, 0.15, 0.001)
+TRANSFER_STEPS = 1000
+OFFSET_SPAN    = 0.02
+OFFSET_STEPS   = 200
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise FitError(f"figure {name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+# --------------------------------------------------------------------------------------------------
+# Block fits
+# --------------------------------------------------------------------------------------------------
+
+def fit_divider(folder, header, netlist):
+    run(folder, "divider", decks.divider(header, netlist))
+    dc = read_raw(folder / "divider_dc.raw", ["v(fb)", "i(vo)"])
+    ac = read_raw(folder / "divider_ac.raw", ["v(fb)", "i(vo)"])
+    beta = float(dc["v(fb)"][0]) / VOUT
+    conductance = abs(float(dc["i(vo)"][0])) / VOUT
+    return beta, conductance, ac["axis"], ac["v(fb)"], -ac["i(vo)"]
+
+
+def fit_output_capacitor(folder, header, netlist):
+    run(folder, "cout", decks.output_capacitor(header, netlist))
+    ac = read_raw(folder / "cout_ac.raw", ["i(vo)"])
+    low = ac["axis"] < 1e6
+    return float(np.median(np.abs(ac["i(vo)"][low].imag) / (2 * math.pi * ac["axis"][low])))
+
+
+def fit_pass(folder, header, netlist, vin):
+    run(folder, "pass", decks.pass_dc(header, netlist, vin, 0.01, LINE_STEP, 0.002))
+    base = read_raw(folder / "pass_dc.raw", ["i(vo)"])
+    vout = read_raw(folder / "pass_vout.raw", ["i(vo)"])
+    line = read_raw(folder / "pass_line.raw", ["i(vo)"])
+    current = np.abs(base["i(vo)"])
+    gds = (current - np.abs(vout["i(vo)"])) / 0.01
+    gline = (np.abs(line["i(vo)"]) - current) / LINE_STEP
+    return PassDevice(base["axis"], current, gds, gline, VOUT, vin)
+
+
+def fit_amplifier(folder, header, netlist, mode, pass_device, beta, divider_conductance):
+    """Transfer vd(VG) over the gate range that the mode's loads need, bias and bleeder currents.
+
+    A coarse sweep finds the input range in which GATE covers the mode's loads, and a fine sweep
+    over that range gives the fit.
+    """
+    run(folder, f"search_{mode}", decks.amplifier_dc(header, netlist, mode, SEARCH_SWEEP, LINE_STEP, "search"))
+    search = read_raw(folder / f"search_dc_{mode}.raw", ["i(vbl)"])
+    bleeder = abs(float(np.median(search["i(vbl)"])))
+
+    start, stop, _ = MODES[mode]["sweep"]
+    gates = [pass_device_gate(pass_device, start * 0.5 + VOUT * divider_conductance + bleeder),
+             pass_device_gate(pass_device, stop * 1.2 + VOUT * divider_conductance + bleeder)]
+    low, high = min(gates) - 0.05, max(gates) + 0.05
+    search = read_raw(folder / f"search_dc_{mode}.raw", ["v(gate)"])
+    gate = search["v(gate)"]
+    inside = (gate >= low) & (gate <= high)
+    inside[:-1] |= (gate[:-1] - low) * (gate[1:] - low) <= 0     # a steep transfer can step over
+    inside[1:] |= (gate[:-1] - high) * (gate[1:] - high) <= 0    # the whole range in one point
+    reach = search["axis"][inside]
+    if len(reach) == 0:
+        raise FitError(f"{mode}: GATE never enters {low:.3f} to {high:.3f} V for FB within "
+                       f"{1e3 * SEARCH_SWEEP[0]:.0f} to {1e3 * SEARCH_SWEEP[1]:.0f} mV of VREF")
+    first, last = reach.min() - 2 * SEARCH_SWEEP[2], reach.max() + 2 * SEARCH_SWEEP[2]
+    sweep = (first, last, (last - first) / TRANSFER_STEPS)
+
+    run(folder, f"amplifier_{mode}", decks.amplifier_dc(header, netlist, mode, sweep, LINE_STEP))
+    traces = ["v(gate)", "i(vo)", "i(vbl)", "v(xbias.nrs)", "v(nrep)"]
+    dc = read_raw(folder / f"amplifier_dc_{mode}.raw", traces)
+    line = read_raw(folder / f"amplifier_line_{mode}.raw", ["v(gate)"])
+    bias = float(np.median(dc["v(xbias.nrs)"] / (3 * dc["v(nrep)"]))) * 1e-6
+    vd = dc["axis"]
+    inside = (dc["v(gate)"] >= low) & (dc["v(gate)"] <= high)
+    quiescent = 0.5 * (low + high)
+    coefficients, residual = fit_transfer(dc["v(gate)"][inside], vd[inside], quiescent)
+    print(f"* {mode}: transfer fitted over {int(inside.sum())} points, GATE {low:.3f} to {high:.3f} V")
+    if residual > 50e-6:
+        raise FitError(f"{mode}: the transfer fit misses the run by {residual * 1e6:.1f} uV")
+
+    # line: vd at constant gate shifts by the difference of the two transfers
+    shifted = np.interp(quiescent, line["v(gate)"], vd) if np.all(np.diff(line["v(gate)"]) > 0) else None
+    if shifted is None:
+        raise FitError(f"{mode}: the transfer at VIN + {LINE_STEP} V is not monotonic")
+    amplifier = Amplifier(coefficients, quiescent)
+    amplifier.line = (shifted - amplifier.input_error(quiescent)) / LINE_STEP
+    return amplifier, bleeder, bias, residual
+
+
+def pass_device_gate(pass_device, wanted):
+    from .regulator import gate_for_current
+    return gate_for_current(wanted, VOUT, pass_device.vin0, pass_device)
+
+
+def fit_loop_point(folder, header, netlist, case, mode, load, statics, cout, divider):
+    """Small-signal parameters at one operating point from the three AC runs."""
+    beta, divider_conductance, divider_freq, divider_ratio, divider_admittance = divider
+    amplifier, bleeder, pass_device = statics
+    target = load + VOUT * divider_conductance
+    gate_guess = pass_device_gate(pass_device, target + bleeder)
+    fb_guess = VREF + amplifier.input_error(gate_guess)
+    run(folder, f"amplifier_ac_{case}", decks.amplifier_ac(header, netlist, mode, case, target, gate_guess, fb_guess))
+
+    op = read_raw(folder / f"amplifier_op_{case}.raw", ["v(gate)", "i(vo)"])
+    if abs(float(op["i(vo)"][0]) - target) > 0.02 * target:
+        raise FitError(f"{case}: the servo left the output current at {float(op['i(vo)'][0]):.4g} A, not {target:.4g} A")
+    gate = float(op["v(gate)"][0])
+
+    drive = read_raw(folder / f"amplifier_fb_{case}.raw", ["v(gate)", "i(vo)"])
+    short = read_raw(folder / f"amplifier_gm_{case}.raw", ["i(vgsh)"])
+    output = read_raw(folder / f"amplifier_out_{case}.raw", ["i(vgsh)", "i(vo)"])
+    freq = drive["axis"]
+    if not np.allclose(freq, divider_freq):
+        raise FitError(f"{case}: the amplifier and divider runs have different frequencies")
+
+    # Gm1 with GATE shorted
+    band = freq <= 3e6
+    gm1, mirror_pole = fit_one_pole(freq[band], short["i(vgsh)"][band])
+    check_one_pole(freq[freq <= 1e6], short["i(vgsh)"][freq <= 1e6], gm1, mirror_pole, 0.05)
+
+    # VOUT to GATE through Cc and the split node
+    omega = 2 * math.pi * freq
+    cgd, eta_cc, split_zero, residual = fit_pole_over_floor(freq, output["i(vgsh)"] / (1j * omega))
+    if residual > 0.15:
+        raise FitError(f"{case}: the split-node fit misses the run by {100 * residual:.1f} %")
+
+    # Y1 up to the expected UGF. Above it the assist's devices on GATE add poles of their own in
+    # active mode (about 10 % of |Y1| near 1 MHz at 5 mA).
+    band = freq <= beta * gm1 / (2 * math.pi * eta_cc)
+    g1, c1 = fit_conductance_and_capacitance(freq[band], short["i(vgsh)"][band] / drive["v(gate)"][band], 0.15)
+    gain = gm1 / g1
+
+    # VOUT node with GATE shorted
+    output_admittance = -output["i(vo)"] + divider_admittance + 1j * omega * cout
+
+    point = LoopPoint(gm1=gm1, mirror_pole=mirror_pole, g1=g1, c1=c1, cgd=cgd, eta_cc=eta_cc,
+                      split_zero=split_zero, gm_pass=float(pass_device.gm_at(gate)), beta=beta,
+                      freq=freq, output_admittance=output_admittance, divider_ratio=divider_ratio)
+    return point, gain
+
+
+# --------------------------------------------------------------------------------------------------
+# Offset spread
+# --------------------------------------------------------------------------------------------------
+
+def offset_spread(folder, header, netlist, mode, target, centre):
+    """Spread of VOUT from the amplifier's offset and the divider's ratio over fixed seeds."""
+    sweep = (centre - OFFSET_SPAN, centre + OFFSET_SPAN, 2 * OFFSET_SPAN / OFFSET_STEPS)
+    outputs = []
+    for sample in range(1, SAMPLES + 1):
+        sample_folder = folder / f"mismatch_{mode}_{sample}"
+        sample_folder.mkdir(exist_ok=True)
+        write_spiceinit(sample_folder)
+        (sample_folder / "header.spice").write_text(mismatch_header(header, sample))
+        run(sample_folder, "offset", decks.offset_sample(sample_folder / "header.spice", netlist, sample, mode, sweep))
+        data = read_raw(sample_folder / f"offset_{mode}_{sample}.raw", ["i(vo)", "v(fb2)"])
+        current = data["i(vo)"]
+        if not (current.max() > target > current.min()):
+            raise FitError(f"mismatch sample {sample}, {mode}: the offset lies outside the sweep")
+        order = np.argsort(current)
+        vd = float(np.interp(target, current[order], data["axis"][order]))
+        beta = float(data["v(fb2)"][0]) / VOUT
+        outputs.append((VREF + vd) / beta)
+    return float(np.std(outputs, ddof=1)), outputs
+
+
+# --------------------------------------------------------------------------------------------------
+# Closed loop
+# --------------------------------------------------------------------------------------------------
+
+def closed_loop(folder, header, netlist, mode):
+    run(folder, f"closed_loop_{mode}", decks.closed_loop(header, netlist, TOP, mode, MODES[mode]["sweep"]))
+    data = read_raw(folder / f"closed_loop_{mode}.raw", ["v(vout)", "v(xdut.gate)"])
+    return data["axis"], data["v(vout)"], data["v(xdut.gate)"]
+
+
+# --------------------------------------------------------------------------------------------------
+# Bench
+# --------------------------------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vin = float(os.environ["SIGNOFF_VDD"])
+    write_spiceinit(folder)
+
+    divider = fit_divider(folder, header, netlist)
+    beta, divider_conductance = divider[0], divider[1]
+    cout = fit_output_capacitor(folder, header, netlist)
+    pass_device = fit_pass(folder, header, netlist, vin)
+    figure("beta", beta)
+    figure("cout_pf", cout * 1e12)
+
+    errors, statics, extremes = {}, {}, []
+    for mode, setting in MODES.items():
+        amplifier, bleeder, bias, residual = fit_amplifier(folder, header, netlist, mode, pass_device, beta,
+                                                           divider_conductance)
+        statics[mode] = (amplifier, bleeder, pass_device)
+        loads, vout_sim, gate_sim = closed_loop(folder, header, netlist, mode)
+        vout_model = np.array([solve_output(load, beta, divider_conductance, bleeder, amplifier, pass_device)[0]
+                               for load in loads])
+        index, difference = largest_difference(vout_model, vout_sim)
+        errors[mode] = abs(difference)
+        extremes += [vout_model.min(), vout_model.max()]
+        line = (solve_output(loads[-1], beta, divider_conductance, bleeder, amplifier, pass_device, LINE_STEP)[0]
+                - vout_model[-1]) / LINE_STEP
+
+        figure(f"dc_error_mv", 1e3 * abs(difference))
+        figure(f"dc_error_{mode}_mv", 1e3 * abs(difference))
+        figure(f"offset_{mode}_mv", 1e3 * amplifier.offset)
+        figure(f"transfer_gain_{mode}_db", 20 * math.log10(amplifier.gain))
+        figure(f"load_regulation_{mode}_mv", 1e3 * (vout_model[-1] - vout_model[0]))
+        figure(f"line_regulation_{mode}_mv_per_v", 1e3 * line)
+        figure(f"ibias_{mode}_ua", bias * 1e6)
+        figure(f"bleeder_{mode}_ua", bleeder * 1e6)
+        print(f"* {mode}: largest difference {1e3 * difference:+.3f} mV at {loads[index] * 1e6:.0f} uA, "
+              f"transfer fit within {residual * 1e6:.1f} uV")
+
+    figure("static_error_mv", 1e3 * max(abs(value - VREF / beta) for value in extremes))
+
+    # loop at each small-signal case
+    for mode, setting in MODES.items():
+        pm, p2_ratio, ugf, a0, t0 = {}, {}, {}, {}, {}
+        for case, load in setting["cases"].items():
+            point, gain = fit_loop_point(folder, header, netlist, case, mode, load, statics[mode], cout, divider)
+            result = margins(point)
+            pm[case], ugf[case] = result.phase_margin, result.ugf
+            p2_ratio[case] = result.p2 / result.ugf
+            a0[case], t0[case] = 20 * math.log10(gain), 20 * math.log10(point.dc_loop_gain())
+            figure(f"ugf_{case}_khz", result.ugf / 1e3)
+            figure(f"p2_{case}_khz", result.p2 / 1e3)
+            figure(f"p2_ugf_{case}", result.p2 / result.ugf)
+            figure(f"pm_{case}_deg", result.phase_margin)
+            figure(f"gm_{case}_db", min(result.gain_margin_db, 99))
+            figure(f"a0_{case}_db", a0[case])
+            figure(f"t0_{case}_db", t0[case])
+            figure(f"gm1_{case}_us", point.gm1 * 1e6)
+            figure(f"eta_cc_{case}_pf", point.eta_cc * 1e12)
+            figure(f"split_zero_{case}_khz", point.split_zero / 1e3)
+            figure(f"ugf_formula_{case}_khz", point.ugf_formula() / 1e3)
+            figure(f"gm_pass_{case}_ms", point.gm_pass * 1e3)
+        figure(f"pm_{mode}_deg", lowest(pm)[1])
+        figure(f"p2_ugf_{mode}", lowest(p2_ratio)[1])
+        figure(f"ugf_{mode}_khz", highest(ugf)[1] / 1e3)
+        figure(f"a0_{mode}_db", lowest(a0)[1])
+        figure(f"t0_{mode}_db", lowest(t0)[1])
+
+    # offset spread at the lightest load of each mode
+    spread = {}
+    for mode, setting in MODES.items():
+        load = setting["sweep"][0]
+        amplifier, bleeder, _ = statics[mode]
+        gate = solve_output(load, beta, divider_conductance, bleeder, amplifier, pass_device)[1]
+        target = load + VOUT * divider_conductance
+        spread[mode], _ = offset_spread(folder, header, netlist, mode, target, amplifier.input_error(gate))
+        figure(f"offset_sigma_mv", 1e3 * spread[mode])
+    sigma = highest(spread)[1]
+    figure("vout_low_3s", min(extremes) - 3 * sigma)
+    figure("vout_high_3s", max(extremes) + 3 * sigma)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, RawFileError, FitError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,147 @@
+# ==================================================================================================
+# test_fit.py    Fits and worst-case picks on synthetic data
+# ==================================================================================================
+import math
+
+import numpy as np
+import pytest
+
+from model.fit import (FitError, check_one_pole, fit_conductance_and_capacitance, fit_one_pole,
+                       fit_pole_over_floor, fit_transfer, highest, largest_difference, lowest, one_pole)
+
+FREQ  = np.logspace(1, 7, 121)
+GAIN  = 224.0
+POLE  = 1.2e3
+
+
+# --------------------------------------------------------------------------------------------------
+# One pole
+# --------------------------------------------------------------------------------------------------
+
+def test_one_pole_returns_its_pole_within_two_percent():
+    gain, pole = fit_one_pole(FREQ, one_pole(FREQ, GAIN, POLE))
+    assert abs(pole / POLE - 1) < 0.02
+    assert abs(gain / GAIN - 1) < 0.02
+
+
+def test_one_pole_with_a_second_pole_far_above_stays_within_two_percent():
+    response = one_pole(FREQ, GAIN, POLE) / (1 + 1j * FREQ / 5e6)
+    band = FREQ <= 1e5
+    gain, pole = fit_one_pole(FREQ[band], response[band])
+    assert abs(pole / POLE - 1) < 0.02
+
+
+def test_fitted_response_passes_its_own_check():
+    response = one_pole(FREQ, GAIN, POLE)
+    gain, pole = fit_one_pole(FREQ, response)
+    assert check_one_pole(FREQ, response, gain, pole) < 1e-6
+
+
+def test_gain_off_by_a_factor_of_two_is_caught():
+    response = one_pole(FREQ, GAIN, POLE)
+    with pytest.raises(FitError):
+        check_one_pole(FREQ, response, 2 * GAIN, POLE)
+    with pytest.raises(FitError):
+        check_one_pole(FREQ, 2 * response, GAIN, POLE)
+
+
+def test_pole_off_by_a_factor_of_two_is_caught():
+    response = one_pole(FREQ, GAIN, POLE)
+    with pytest.raises(FitError):
+        check_one_pole(FREQ, response, GAIN, 2 * POLE)
+    with pytest.raises(FitError):
+        check_one_pole(FREQ, response, GAIN, POLE / 2)
+
+
+def test_swapped_sign_is_caught():
+    response = one_pole(FREQ, GAIN, POLE)
+    with pytest.raises(FitError):
+        check_one_pole(FREQ, -response, GAIN, POLE)
+    gain, pole = fit_one_pole(FREQ, -response)
+    assert gain < 0
+    with pytest.raises(FitError):
+        check_one_pole(FREQ, response, gain, pole)
+
+
+def test_response_without_a_pole_is_refused():
+    with pytest.raises(FitError):
+        fit_one_pole(FREQ, GAIN * (1 + 1j * FREQ / POLE))
+
+
+# --------------------------------------------------------------------------------------------------
+# Split node and gate admittance
+# --------------------------------------------------------------------------------------------------
+
+def test_pole_over_floor_recovers_cgd_eta_cc_and_the_split_zero():
+    floor, step, zero, residual = fit_pole_over_floor(FREQ, 0.35e-12 + 6.8e-12 / (1 + 1j * FREQ / 5.2e5))
+    assert abs(floor / 0.35e-12 - 1) < 0.02
+    assert abs(step / 6.8e-12 - 1) < 0.02
+    assert abs(zero / 5.2e5 - 1) < 0.02
+    assert residual < 1e-3
+
+
+def test_conductance_and_capacitance_are_recovered():
+    omega = 2 * math.pi * FREQ
+    conductance, capacitance = fit_conductance_and_capacitance(FREQ, 22e-9 + 1j * omega * 2.5e-12)
+    assert abs(conductance / 22e-9 - 1) < 0.02
+    assert abs(capacitance / 2.5e-12 - 1) < 0.02
+
+
+def test_admittance_with_a_swapped_sign_is_caught():
+    omega = 2 * math.pi * FREQ
+    with pytest.raises(FitError):
+        fit_conductance_and_capacitance(FREQ, -(22e-9 + 1j * omega * 2.5e-12))
+
+
+# --------------------------------------------------------------------------------------------------
+# Static transfer
+# --------------------------------------------------------------------------------------------------
+
+def test_transfer_returns_offset_and_gain():
+    gate = np.linspace(1.5, 2.1, 400)
+    quiescent = 1.8
+    differential = 0.6e-3 + (gate - quiescent) / 90 + 2e-3 * (gate - quiescent) ** 2
+    coefficients, residual = fit_transfer(gate, differential, quiescent)
+    assert abs(coefficients[0] - 0.6e-3) < 1e-7
+    assert abs(1 / coefficients[1] / 90 - 1) < 0.01
+    assert residual < 1e-7
+
+
+def test_transfer_with_too_few_points_is_refused():
+    with pytest.raises(FitError):
+        fit_transfer([1.8, 1.9, 2.0], [0.0, 1e-3, 2e-3], 1.9)
+
+
+# --------------------------------------------------------------------------------------------------
+# Worst-case picks, each with unequal values in both orders
+# --------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("figures", [{"sleep": 93.2, "active": 76.8}, {"active": 76.8, "sleep": 93.2}])
+def test_lowest_in_both_orders(figures):
+    assert lowest(figures) == ("active", 76.8)
+
+
+@pytest.mark.parametrize("figures", [{"sleep": 8.5, "active": 4.0}, {"active": 4.0, "sleep": 8.5}])
+def test_highest_in_both_orders(figures):
+    assert highest(figures) == ("sleep", 8.5)
+
+
+@pytest.mark.parametrize("model, reference, index, difference", [
+    ([1.2010, 1.1990], [1.2000, 1.2000], 0, 1.0e-3),
+    ([1.1990, 1.2010], [1.2000, 1.2000], 1, 1.0e-3),
+    ([1.2004, 1.1970], [1.2000, 1.2000], 1, -3.0e-3),
+    ([1.1970, 1.2004], [1.2000, 1.2000], 0, -3.0e-3),
+])
+def test_largest_difference_in_both_orders(model, reference, index, difference):
+    found_index, found = largest_difference(model, reference)
+    assert found_index == index
+    assert found == pytest.approx(difference, abs=1e-12)
+
+
+def test_picks_refuse_nothing_to_pick():
+    with pytest.raises(FitError):
+        lowest({})
+    with pytest.raises(FitError):
+        highest({})
+    with pytest.raises(FitError):
+        largest_difference([1.2], [1.2, 1.2])
