@@ -232,3 +232,45 @@ The crossing runs put ss and -20 C together with bcs passives, a case that the l
 and the tail node fell to 84 and 88 mV against the 100 mV row (make crossings at commit b24db3e).
 The input pair is now W/L = 12/4.5 instead of 9/4.5. The crossings at commit 2005a3d give 113 and
 109 mV there, and every row of the five benches holds at all six crossings.
+
+21. Static transfer of the amplifier between fit points
+=======================================================
+
+The first fit of the amplifier's transfer, a fourth-order polynomial of the input error in GATE
+over a fixed 24 mV input sweep in 0.1 mV steps, took six points in sleep, where the gain is 230,
+and missed the run by 54 uV in active at the fast corner. The fit now starts from a coarse sweep
+of plus and minus 150 mV that finds the input range in which GATE covers the mode's loads, then
+sweeps that range in 1000 steps and fits a sixth-order polynomial on a scaled axis. The largest
+miss is then under 9 uV, and the model agrees with the closed-loop DC sweep within 0.01 mV at tt,
+slow and fast (signoff sim of the model bench at commit a29a002).
+
+22. Servo of the small-signal runs at a false operating point
+=============================================================
+
+The small-signal runs hold VOUT with a source and set FB by a servo, an ideal source of
+1e5 V/A on the output current, open above 1 Hz through 1 GH. At the fast corner in active at
+10 uA, Newton's method found a solution with the pass device fully on and 13 mA in the held
+source. The servo is now bounded by a tanh to 30 mV about the input that the static fit predicts,
+and the operating point lands within 2 % of its target current at every corner.
+
+23. Gate admittance fitted over too wide a band
+===============================================
+
+Y1 = Gm1(s) / H(s) was fitted as G1 + s C1 up to 1 MHz by unweighted least squares. The largest
+points set the fit, so G1 came out 17 % low when a device on GATE added a pole of its own, and in
+active at 5 mA the admittance has a feature near 1.3 MHz (about 10 % of |Y1|) from the assist's
+devices on GATE. The fit is now weighted by 1/|Y1| and taken up to the expected UGF, where the
+model's phase margins agree with the stb bench within 2 to 4 degrees (model bench and design
+table at tt and fast).
+
+24. First choices of the model's planted fault
+==============================================
+
+The split mirror's output top half (M4T) drawn at the bottom half's length of 0.5 um left the
+amplifier bistable: GATE jumped from 1.36 to 2.48 V within a 5 uV input step at about -126 mV, so
+no transfer could be fitted and the model bench stopped without a figure. Both top halves at
+0.5 um cannot be drawn by the layout script, whose gate lines for the top row then miss the D1
+column. The planted fault is therefore the keep-alive sink on GATE drawn at 1 um against its 4 um
+twin on D1 (schematic cell alrivo_assist), which moves the active offset to 88 mV and the fitted
+gain into GATE from 39 to 27 dB at tt, and fails the model's static-error row (115 mV against
+8 mV).
