@@ -103,3 +103,83 @@ pair at f0 while fz stays where it is: with Cc halved, the highest loop gain abo
 section 14). The project rows on that loop gain (-6 dB) and on \|1 + T\| (0.5) therefore set the
 sizing, and the margin above 2.2 is spent on them. In sleep the ratio is 5.4 to 45 for the same
 reason, with RS halving Gm1.
+
+5. Fitted model
+===============
+
+The Python package ``model`` writes the loop of section 1 with parameters fitted at each corner
+from block runs of the cells that the benches simulate, the extracted alrivo_ea among them. The
+command bench ``model`` of the sign-off runs it at tt, slow and fast. Its block runs are the
+amplifier in open loop with the pass device as its load and VOUT held (static transfer over each
+mode's gate range, and four small-signal runs at 10 uA and at full load), the pass device's
+current over GATE, VOUT and VIN, the divider, the output capacitor, the bias and bleeder currents,
+and an 8-seed mismatch run of the amplifier's offset with the divider's ratio.
+
+The static model is
+
+    VOUT = (VREF + vd(VG)) / beta
+    vd(VG) = vd0 + (VG - VGq) / A0 + c2 (VG - VGq)^2 + ... + c6 (VG - VGq)^6
+    I_p(VG, VOUT, VIN) = ILOAD + VOUT G_div + I_bleed
+
+with vd the input error that the amplifier needs to hold GATE at VG, fitted within 9 uV at every
+corner, and I_p the pass device's tabulated current with its output and line conductances. The
+loop is
+
+    T(s) = beta(s) Gm1(s) y_m(s) / (Y1(s) Y2(s) + Yc(s) y_m(s))
+
+where Gm1(s) = Gm1 / (1 + s / w_m) is fitted with GATE shorted, Y1 = G1 + s C1 is the GATE node
+with VOUT held, Yc = s (Cgd + eta Cc / (1 + s / wz)) carries Cc's current through the split node to
+GATE, y_m = gm_p - s Cgd is the pass device, and Y2 is the VOUT node with GATE held, the divider
+and the output capacitor. Supply rejection follows from the same nodes with VIN driven.
+
+The table below gives the fitted loop at each corner, from the sign-off run at commit a29a002,
+with the phase margin of the stb bench (Tian injection on the transistors) in the same run. p2 is
+taken as in section 3.
+
+======  ==========  ========  ===========  ========  =========  ========  ======  ========  ======  =======
+Corner  Case        Gm1 (uS)  eta Cc (pF)  fz (kHz)  UGF (kHz)  p2 (kHz)  p2/UGF  PM model  PM stb  A0 (dB)
+======  ==========  ========  ===========  ========  =========  ========  ======  ========  ======  =======
+tt      sleep 10u   4.95      6.84         521       93.2       796       8.54    93.3      92.8    47.0
+tt      sleep 200u  4.95      6.85         520       92.5       2715      29.36   97.6      97.1    47.2
+tt      active 10u  34.4      6.64         6331      621.7      2495      4.01    76.9      74.1    38.9
+tt      active 5m   34.5      6.68         6288      642.6      23918     37.22   93.6      90.0    39.4
+slow    sleep 10u   3.51      7.61         312       59.9       703       11.73   96.6      96.1    47.2
+slow    sleep 200u  3.51      7.62         311       59.5       2217      37.24   98.8      98.4    46.9
+slow    active 10u  25.1      7.41         4244      419.4      2372      5.66    82.4      79.9    38.4
+slow    active 5m   25.1      7.45         4204      418.9      19976     47.69   94.2      91.1    36.8
+fast    sleep 10u   7.41      6.07         951       155.2      855       5.51    87.0      86.6    42.1
+fast    sleep 200u  7.41      6.08         947       154.5      3379      21.87   95.9      95.5    44.4
+fast    active 10u  48.4      5.86         9882      933.5      2683      2.87    70.8      67.9    32.4
+fast    active 5m   48.5      5.92         9802      1006.0     28006     27.84   92.4      88.4    38.0
+======  ==========  ========  ===========  ========  =========  ========  ======  ========  ======  =======
+
+The model's phase margins lie 0.4 to 4.0 degrees above those of the transistors, the largest gap
+at full load in active, because the model leaves out the pole of the FB node with the pair's gate
+and the mirror's zero. A0 here is Gm1 / G1 with the assist's devices on GATE, so it lies below the
+drawn core's own gain row (ea_gain, alrivo_ea alone), most in active, where the keep-alive sink
+loads GATE. At 100 kHz and 5 mA in active, the model's supply rejection at slow is 12.7 dB
+against 12.7 dB from the psrr bench.
+
+The fitted p2/UGF is lowest in active at 10 uA at the fast corner, 2.87, against the 2.2 of the
+sizing rule; it is 4.0 at tt and 5.7 at slow, and 5.5 or more in sleep. The project rows
+model_p2_sleep and model_p2_active hold it to 2.2 at every corner. Section 4 gives the reason the
+first stage is not sized down to 2.2.
+
+The static model and the closed-loop DC sweep of the whole regulator over each mode's load range
+agree within 3 uV at every corner (locked row model_dc, limit 5 mV). The table below gives the
+static errors from the same run: vd at the middle of each mode's gate range, the change of VOUT
+from the lightest to the heaviest load, the largest distance of VOUT from VREF / beta over both
+modes (project row model_static_error, 8 mV from the output-voltage budget), the spread of VOUT
+from the mismatch run, and the window of lowest VOUT less 3 sigma to highest plus 3 sigma
+(project rows model_window_low and model_window_high).
+
+======  =============  =============  ==============  ===============  ================  ============  ==========  ================
+Corner  DC error (mV)  vd sleep (mV)  vd active (mV)  Load reg. sleep  Load reg. active  Static error  sigma (mV)  Window (V)
+======  =============  =============  ==============  ===============  ================  ============  ==========  ================
+tt      0.0007         0.25           0.56            -0.67 mV         -4.91 mV          3.29 mV       4.68        1.1843 to 1.2173
+slow    0.0004         0.12           0.04            -0.58 mV         -5.61 mV          2.86 mV       4.60        1.1834 to 1.2167
+fast    0.0030         0.63           1.69            -1.19 mV         -7.68 mV          6.63 mV       4.73        1.1848 to 1.2208
+======  =============  =============  ==============  ===============  ================  ============  ==========  ================
+
+The 8-seed sigma is a coarse estimate. The 300-sample transistor run at tt and 3.3 V spans
+1.1868 to 1.2128 V (Alrivo records), which the model's window contains.

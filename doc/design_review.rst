@@ -339,3 +339,73 @@ Its findings and the runs that answer them are below.
      - The plan's loop equations and budgets no longer describe the design.
      - Alrivo loop design gives the equations with the degenerated Gm1 and the split node.
      - ``make design-table``.
+
+7. Open rows and later findings
+===============================
+
+Three figures stay unmet after their recorded attempts and are printed as such by every sign-off
+run, with their best figures below (sign-off run at commit a29a002). None of them is eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 56
+
+   * - Row
+     - As built
+     - Best
+     - Attempts and reason
+   * - line_transient (project row, 30 mV)
+     - 243 mV at slow, sleep, 200 uA
+     - 220 mV (first cut)
+     - Three attempts (Alrivo design failures, section 11). The pass device's output
+       conductance moves its current with VIN faster than the sleep loop, at a UGF of 60 kHz,
+       can follow.
+   * - brownout_active_overshoot (project row, 5 %)
+     - 13.8 % at slow
+     - 6 % with a VIN-to-GATE capacitor that ruined the load steps
+     - Five attempts (Alrivo design failures, section 12). GATE has to rise from near VSS
+       while VIN returns in 1 us.
+   * - psrr (stretch row of the specification, 30 dB)
+     - 12.7 dB at slow
+     - 20.2 dB at fast
+     - Not pursued past the first cut: with a current-sink load the loop gain at 100 kHz is
+       only 3 to 7. The model gives 12.7 dB at slow too (Alrivo loop design, section 5).
+
+The work on the model, the typical curves and the datasheet read the runs closely and found the
+points below. None of them fails a row. They are recorded here, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - ID
+     - Finding
+     - Action
+   * - R-17
+     - In active at tt, VOUT in the start-up bench rises to about 0.45 V near 5.5 us and sags
+       to about 0.3 V before it rises to 1.2 V; sleep has a kink near 10 us. No row asks for a
+       monotonic rise.
+     - None yet. The overshoot and settling rows hold; a monotonic-rise row would need the bias
+       and soft start to be reworked together.
+   * - R-18
+     - The supply rejection falls to about -1 dB near 10 MHz at tt, so supply ripple there is
+       slightly amplified.
+     - Recorded in the datasheet's typical curve. No row covers that frequency.
+   * - R-19
+     - The active loop gain at 10 uA has a notch near 80 MHz (about -97 dB), far above the
+       crossover.
+     - None; the margins are read below 10 MHz.
+   * - R-20
+     - The load-step bench's operating point warns of a singular matrix at the divider node
+       NB2 and of r3_cmc resistors beyond their vmax; unlike dc, stb, psrr and noise, that
+       bench has no node set.
+     - None yet. The transient starts from the operating point that these warnings allow, and
+       its end figures (bias and output rows) hold at every corner.
+   * - R-21
+     - The stb bench's gaindc figures are the loop gain at 10 Hz, the start of its sweep. In
+       sleep the phase is already -73 deg there, so the DC loop gain is higher than printed.
+     - The model gives the DC loop gain (t0 figures of the model bench, 68 to 94 dB).
+   * - R-22
+     - The sign-off values of line_transient do not name the mode of each value, so the mode
+       of the worst value is read from the bench's print order.
+     - Recorded; the worst value (243 mV) is sleep at 200 uA in the bench's own log.

@@ -112,9 +112,9 @@ single linestep run at the slow corner on the schematic:
 3. A 1 pF MIM from GATE to VIN, so that GATE follows a VIN step more closely: 239.3 mV.
 
 Neither path reaches the cause, which is the pass device's output conductance against a sleep loop
-of 56 kHz at the slow corner. The row line_transient stays in the pending list with 240 mV as its
-best figure. A longer pass device is the remaining route, at the cost of twice its gate
-capacitance.
+of 56 kHz at the slow corner. The row line_transient stays in the pending list with 220 mV (the
+first cut) as its best figure, and 243 mV as built (sign-off run at commit a29a002). A longer pass
+device is the remaining route, at the cost of twice its gate capacitance.
 
 12. Brown-out overshoot
 =======================
@@ -242,7 +242,7 @@ and missed the run by 54 uV in active at the fast corner. The fit now starts fro
 of plus and minus 150 mV that finds the input range in which GATE covers the mode's loads, then
 sweeps that range in 1000 steps and fits a sixth-order polynomial on a scaled axis. The largest
 miss is then under 9 uV, and the model agrees with the closed-loop DC sweep within 0.01 mV at tt,
-slow and fast (signoff sim of the model bench at commit a29a002).
+slow and fast (sign-off run at commit a29a002).
 
 22. Servo of the small-signal runs at a false operating point
 =============================================================
@@ -258,10 +258,10 @@ and the operating point lands within 2 % of its target current at every corner.
 
 Y1 = Gm1(s) / H(s) was fitted as G1 + s C1 up to 1 MHz by unweighted least squares. The largest
 points set the fit, so G1 came out 17 % low when a device on GATE added a pole of its own, and in
-active at 5 mA the admittance has a feature near 1.3 MHz (about 10 % of |Y1|) from the assist's
-devices on GATE. The fit is now weighted by 1/|Y1| and taken up to the expected UGF, where the
-model's phase margins agree with the stb bench within 2 to 4 degrees (model bench and design
-table at tt and fast).
+active at 5 mA the admittance has a feature near 1.3 MHz (about 10 % of \|Y1\|) from the assist's
+devices on GATE. The fit is now weighted by 1 / \|Y1\| and taken up to the expected UGF, where the
+model's phase margins lie 0.4 to 4.0 degrees above those of the stb bench at every corner
+(sign-off run at commit a29a002).
 
 24. First choices of the model's planted fault
 ==============================================
