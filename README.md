@@ -39,57 +39,66 @@ amplifier, MODE scales its output tenfold, and the reference is soft-started ins
 ## 1. Results
 
 The table below gives every figure of the specification and the main figures of the design. All
-of them come from one run of `signoff run signoff/alrivo.toml` at commit 2005a3d, in which every
-bench simulates the extracted netlist of the drawn core alrivo_ea together with the schematics of
-the other cells (bias, soft start, assist, pass device, divider and output capacitor) with
-estimated wire loads. Signoff labels these figures "on the schematic", because the netlist is not
-extracted whole. The last row comes from `signoff run signoff/alrivo_ea.toml` at the same commit,
-on the extracted core alone. The typical column is the tt corner (2.5 V, 27 C) unless a VIN
-is named, and the worst column names the corner that gave it. Corners are tt (tt, 2.5 V, 27 C),
-slow (ss, 1.6 V, -20 C, wcs passives) and fast (ff, 3.3 V, 85 C, bcs passives). The output rows
-also sweep VIN over 1.6 and 3.3 V and temperature over -20, 27 and 85 C at each corner, and the
-mismatch rows run 30 fixed seeds at tt.
+of them come from one run of `signoff run signoff/alrivo.toml` at commit RUNCOMMIT. The source
+column says where each figure comes from. "Schematic" figures are transistor simulations in which
+every bench simulates the extracted netlist of the drawn core alrivo_ea together with the
+schematics of the other cells (bias, soft start, assist, pass device, divider and output
+capacitor) with estimated wire loads; signoff labels them "on the schematic", because the netlist
+is not extracted whole. "Model" figures come from the Python model that the model bench of the
+same run fits at each corner from block runs of those netlists. The row marked "extracted" comes
+from `signoff run signoff/alrivo_ea.toml` at the same commit, on the extracted core alone. The
+typical column is the tt corner (2.5 V, 27 C) unless a VIN is named, and the worst column names
+the corner that gave it. Corners are tt (tt, 2.5 V, 27 C), slow (ss, 1.6 V, -20 C, wcs passives)
+and fast (ff, 3.3 V, 85 C, bcs passives). The output rows also sweep VIN over 1.6 and 3.3 V and
+temperature over -20, 27 and 85 C at each corner, and the mismatch rows run 30 fixed seeds at tt.
 
-| Figure                                         | Limit          | Typical         | Worst              | Worst at           |
-|------------------------------------------------|----------------|-----------------|--------------------|--------------------|
-| Output, lowest, both load ranges               | >= 1.17 V      | 1.1984 V        | 1.1971 V           | slow, 85 C, 1.6 V  |
-| Output, highest, both load ranges              | <= 1.23 V      | 1.2033 V        | 1.2066 V           | fast, 85 C, 3.3 V  |
-| Output over 30 mismatch samples                | 1.17 to 1.23 V | -               | 1.1930 to 1.2081 V | tt, 3.3 V          |
-| Phase margin, sleep, 10 uA                     | >= 45 deg      | 92.8 deg        | 86.6 deg           | fast               |
-| Phase margin, sleep, 200 uA                    | >= 45 deg      | 97.1 deg        | 95.5 deg           | fast               |
-| Phase margin, active, 10 uA                    | >= 45 deg      | 74.1 deg        | 67.9 deg           | fast               |
-| Phase margin, active, 5 mA                     | >= 45 deg      | 90.0 deg        | 88.4 deg           | fast               |
-| Undershoot, 0.1 to 5 mA in 1 us, active        | <= 150 mV      | 44.3 mV         | 52.0 mV            | slow               |
-| Ground current, active, no load                | <= 40 uA       | 36.4 uA (3.3 V) | -                  | tt only            |
-| Ground current, sleep, no load                 | <= 3 uA        | 2.65 uA (3.3 V) | -                  | tt only            |
-| Start-up to 2 %, active, 10 us ramp            | <= 50 us       | 24.6 us         | 37.1 us            | slow               |
-| Start-up to 2 %, sleep, 10 us ramp             | <= 50 us       | 25.2 us         | 37.6 us            | slow               |
-| Start-up overshoot, active and sleep           | <= 5 %         | 0.0 %           | 0.04 %             | slow, 2.5 V        |
-| Bias start-up to 90 %                          | <= 20 us       | 5.2 us          | 8.0 us             | slow               |
-| PSRR at 100 kHz, 5 mA (stretch)                | >= 30 dB       | 16.3 dB         | 12.7 dB            | slow, unmet        |
-| Output noise, 10 Hz to 100 kHz (stretch)       | <= 60 uVrms    | 50.3 uVrms      | 51.2 uVrms         | slow               |
-| Lowest phase margin, six loads per mode        | >= 45 deg      | 74.1 deg        | 67.9 deg           | fast, active       |
-| Lowest gain margin, six loads per mode         | >= 10 dB       | 17.2 dB         | 16.3 dB            | slow, sleep        |
-| Highest loop gain above 3 x UGF                | <= -6 dB       | -8.0 dB         | -8.0 dB            | tt, sleep          |
-| Smallest \|1 + T\|                             | >= 0.5         | 0.79            | 0.76               | slow, sleep        |
-| Phase margin, sleep, no load                   | >= 35 deg      | 53.3 deg        | 46.6 deg           | fast               |
-| Phase margin, active, no load                  | >= 40 deg      | 63.9 deg        | 61.5 deg           | fast               |
-| Tail VDS, lowest                               | >= 100 mV      | -               | 151 mV             | slow               |
-| M4B VSD, lowest                                | >= 230 mV      | -               | 244 mV             | fast               |
-| Sleep ground current, held to 2.7 uA           | <= 2.7 uA      | 2.65 uA (3.3 V) | -                  | tt only            |
-| Load step from no load to 5 mA, active         | <= 150 mV      | 96.0 mV         | 134.9 mV           | slow               |
-| Load step from 10 uA to 5 mA, active           | <= 150 mV      | 79.6 mV         | 103.7 mV           | slow               |
-| Load step from 10 to 200 uA, sleep             | <= 150 mV      | 95.9 mV         | 134.0 mV           | slow               |
-| Release from 5 mA to 10 uA, active             | <= 150 mV      | 79.0 mV         | 83.6 mV            | slow               |
-| Shutdown current, EN low                       | <= 1000 nA     | 4.8 nA          | 49.4 nA            | fast               |
-| Enable time to 98 %                            | <= 50 us       | 19.8 us         | 29.7 us            | slow               |
-| Enable overshoot                               | <= 5 %         | 0.08 %          | 0.12 %             | fast               |
-| Output glitch, sleep to active, 100 uA / 10 uA | <= 30 mV       | 21.9 / 13.6 mV  | 28.3 / 20.7 mV     | fast               |
-| Output glitch, active to sleep, 100 uA / 10 uA | <= 30 mV       | 14.1 / 7.9 mV   | 19.4 / 9.9 mV      | fast               |
-| Brown-out to 0.8 V, sleep                      | <= 5 %         | 0.0 %           | 0.06 %             | fast               |
-| Brown-out to 0.8 V, active                     | <= 5 %         | 0.0 %           | 13.8 %             | slow, unmet        |
-| Line step, 0.3 V in 1 us, 200 uA or 5 mA       | <= 30 mV       | 220 mV          | 243 mV             | slow, sleep, unmet |
-| alrivo_ea open-loop gain into the pass gate    | >= 39 dB       | 44.4 dB         | 40.9 dB            | slow, 5 mA         |
+| Figure                                           | Limit            | Typical            | Worst                | Worst at             | Source    |
+|--------------------------------------------------|------------------|--------------------|----------------------|----------------------|-----------|
+| Output, lowest, both load ranges                 | >= 1.17 V        | 1.1984 V           | 1.1971 V             | slow, 85 C, 1.6 V    | schematic |
+| Output, highest, both load ranges                | <= 1.23 V        | 1.2033 V           | 1.2066 V             | fast, 85 C, 3.3 V    | schematic |
+| Output over 30 mismatch samples                  | 1.17 to 1.23 V   | -                  | 1.1930 to 1.2081 V   | tt, 3.3 V            | schematic |
+| Phase margin, sleep, 10 uA                       | >= 45 deg        | 92.8 deg           | 86.6 deg             | fast                 | schematic |
+| Phase margin, sleep, 200 uA                      | >= 45 deg        | 97.1 deg           | 95.5 deg             | fast                 | schematic |
+| Phase margin, active, 10 uA                      | >= 45 deg        | 74.1 deg           | 67.9 deg             | fast                 | schematic |
+| Phase margin, active, 5 mA                       | >= 45 deg        | 90.0 deg           | 88.4 deg             | fast                 | schematic |
+| Undershoot, 0.1 to 5 mA in 1 us, active          | <= 150 mV        | 44.3 mV            | 52.0 mV              | slow                 | schematic |
+| Ground current, active, no load                  | <= 40 uA         | 36.4 uA (3.3 V)    | -                    | tt only              | schematic |
+| Ground current, sleep, no load                   | <= 3 uA          | 2.65 uA (3.3 V)    | -                    | tt only              | schematic |
+| Start-up to 2 %, active, 10 us ramp              | <= 50 us         | 24.6 us            | 37.1 us              | slow                 | schematic |
+| Start-up to 2 %, sleep, 10 us ramp               | <= 50 us         | 25.2 us            | 37.6 us              | slow                 | schematic |
+| Start-up overshoot, active and sleep             | <= 5 %           | 0.0 %              | 0.04 %               | slow, 2.5 V          | schematic |
+| Bias start-up to 90 %                            | <= 20 us         | 5.2 us             | 8.0 us               | slow                 | schematic |
+| PSRR at 100 kHz, 5 mA (stretch)                  | >= 30 dB         | 16.3 dB            | 12.7 dB              | slow, unmet          | schematic |
+| Output noise, 10 Hz to 100 kHz (stretch)         | <= 60 uVrms      | 50.3 uVrms         | 51.2 uVrms           | slow                 | schematic |
+| Lowest phase margin, six loads per mode          | >= 45 deg        | 74.1 deg           | 67.9 deg             | fast, active         | schematic |
+| Lowest gain margin, six loads per mode           | >= 10 dB         | 17.2 dB            | 16.3 dB              | slow, sleep          | schematic |
+| Highest loop gain above 3 x UGF                  | <= -6 dB         | -8.0 dB            | -8.0 dB              | tt, sleep            | schematic |
+| Smallest \|1 + T\|                               | >= 0.5           | 0.79               | 0.76                 | slow, sleep          | schematic |
+| Phase margin, sleep, no load                     | >= 35 deg        | 53.3 deg           | 46.6 deg             | fast                 | schematic |
+| Phase margin, active, no load                    | >= 40 deg        | 63.9 deg           | 61.5 deg             | fast                 | schematic |
+| Tail VDS, lowest                                 | >= 100 mV        | -                  | 151 mV               | slow                 | schematic |
+| M4B VSD, lowest                                  | >= 230 mV        | -                  | 244 mV               | fast                 | schematic |
+| Sleep ground current, held to 2.7 uA             | <= 2.7 uA        | 2.65 uA (3.3 V)    | -                    | tt only              | schematic |
+| Load step from no load to 5 mA, active           | <= 150 mV        | 96.0 mV            | 134.9 mV             | slow                 | schematic |
+| Load step from 10 uA to 5 mA, active             | <= 150 mV        | 79.6 mV            | 103.7 mV             | slow                 | schematic |
+| Load step from 10 to 200 uA, sleep               | <= 150 mV        | 95.9 mV            | 134.0 mV             | slow                 | schematic |
+| Release from 5 mA to 10 uA, active               | <= 150 mV        | 79.0 mV            | 83.6 mV              | slow                 | schematic |
+| Shutdown current, EN low                         | <= 1000 nA       | 4.8 nA             | 49.4 nA              | fast                 | schematic |
+| Enable time to 98 %                              | <= 50 us         | 19.8 us            | 29.7 us              | slow                 | schematic |
+| Enable overshoot                                 | <= 5 %           | 0.08 %             | 0.12 %               | fast                 | schematic |
+| Output glitch, sleep to active, 100 uA / 10 uA   | <= 30 mV         | 21.9 / 13.6 mV     | 28.3 / 20.7 mV       | fast                 | schematic |
+| Output glitch, active to sleep, 100 uA / 10 uA   | <= 30 mV         | 14.1 / 7.9 mV      | 19.4 / 9.9 mV        | fast                 | schematic |
+| Brown-out to 0.8 V, sleep                        | <= 5 %           | 0.0 %              | 0.06 %               | fast                 | schematic |
+| Brown-out to 0.8 V, active                       | <= 5 %           | 0.0 %              | 13.8 %               | slow, unmet          | schematic |
+| Line step, 0.3 V in 1 us, 200 uA or 5 mA         | <= 30 mV         | 220 mV             | 243 mV               | slow, sleep, unmet   | schematic |
+| alrivo_ea open-loop gain into the pass gate      | >= 39 dB         | 44.4 dB            | 40.9 dB              | slow, 5 mA           | extracted |
+| Model against transistors, DC output over load   | <= 5 mV          | 0.0007 mV          | 0.0030 mV            | fast                 | model     |
+| Model static error, offset and load regulation   | <= 8 mV          | 3.29 mV            | 6.63 mV              | fast                 | model     |
+| Model output window, 3 sigma of fitted spread    | 1.17 to 1.23 V   | 1.1843 to 1.2173 V | 1.1834 to 1.2208 V   | slow / fast          | model     |
+| Model p2 / UGF, sleep                            | >= 2.2           | 8.54               | 5.51                 | fast                 | model     |
+| Model p2 / UGF, active                           | >= 2.2           | 4.01               | 2.87                 | fast                 | model     |
+| Model phase margin, active, 10 uA                | -                | 76.9 deg           | 70.8 deg             | fast                 | model     |
+| Model PSRR at 100 kHz, 5 mA                      | -                | MODELPSRRTT        | MODELPSRRSLOW        | slow                 | model     |
 
 Three figures are unmet. The PSRR stretch row misses at every corner and is printed as such by
 signoff, because the loop gain at 100 kHz is only 3 to 7 with a current-sink load. A 0.3 V VIN
@@ -99,15 +108,30 @@ output conductance faster than the sleep loop can correct it. When VIN returns f
 corner. The last two are project rows, listed in `signoff/pending` after their recorded attempts
 (Alrivo design failures, sections 11 and 12).
 
+The model agrees with the closed-loop DC sweep of the transistors within microvolts, because it
+is fitted from the same devices at the same corner; its phase margins lie 0.4 to 4.0 degrees above
+those of the stb bench, and its supply rejection at 100 kHz matches the psrr bench within
+MODELPSRRGAP dB (Alrivo loop design, section 5). Records of the model over the whole VIN, temperature,
+load and mode grid, over load in fine steps and over frequency are in doc/records.rst.
+
+The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the electrical
+characteristics per mode and the typical curves, each labelled with its source and run.
+
 Outside CI, the shortest bench of each block was run at six crossings of process, VIN,
 temperature and passives, and a 300-sample mismatch run of the dc bench at tt (`make crossings`
 and `make mismatch` at commit 2005a3d, recorded in doc/records.rst). Every row holds at every
 crossing, and all 300 samples stay within 1.1868 to 1.2128 V.
 
 The drawn core is signed off on its own by `signoff run signoff/alrivo_ea.toml` (SIGNOFF PASS at
-commit 2005a3d): zero DRC errors in the kit's deck, an LVS match, its open-loop gain row at tt,
+commit RUNCOMMIT): zero DRC errors in the kit's deck, an LVS match, its open-loop gain row at tt,
 slow and fast on the extracted netlist, and its planted layout fault caught. The cell is
 107.8 x 124.6 um. A picture of it is in `doc/alrivo_ea_layout.png`.
+
+Each sign-off run applies the planted faults of `tests/faults/` to copies and requires their rows
+to fail: Cc at a quarter of its area in the schematic and the layout script (phase margin in
+active at 10 uA), the keep-alive sink on GATE drawn at 1 um against its 4 um twin (the model's
+static error, 115 mV at tt) and, in the drawn core's own configuration, a missing via stack on D1
+(LVS). All three were caught at commit RUNCOMMIT.
 
 ## 2. Pins
 
@@ -126,7 +150,9 @@ The macro has six pins, listed below in the order of the alrivo_ldo subcircuit.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2
 kit, the kit itself under `$PDK_ROOT/ihp-sg13g2`, KLayout with the kit's PCell library, GNU make,
-Python 3 and `signoff`. Signoff is the project's sign-off tool. It runs every bench at every
+Python 3 with the packages of `requirements.txt`, and `signoff`. The model reads ngspice raw
+files with spicelib's RawRead, fits with NumPy and SciPy and is tested with pytest; the datasheet
+plots use matplotlib. `.ci/run` installs these packages with pip. Signoff is the project's sign-off tool. It runs every bench at every
 corner, holds each figure to its row and prints a verdict as its last line. Only `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -142,27 +168,29 @@ The commands below cover normal work. The test command is `make check`.
 | `make mismatch`     | 300 mismatch samples of the dc bench at tt, outside CI (doc/records.rst)               |
 | `make design-table` | operating points and poles behind doc/design.rst, outside CI                          |
 | `make layout-png`   | redraws doc/alrivo_ea_layout.png from the GDS                                         |
+| `make curves`       | draws the typical curves of the datasheet from the run that `make check` leaves       |
+| `make datasheet`    | writes doc/datasheet_tables.rst from the same run                                     |
+| `make model-records`| the model over the VIN, temperature, load and mode grid, the margins over load and the supply rejection over frequency, outside CI (doc/records.rst) |
 
-CI runs `.ci/run`, which checks for the tools and then runs `make check`.
+`make check` first runs the model's pytest cases (model/test_*.py), then signs off. CI runs
+`.ci/run`, which installs the Python packages, checks for the tools and then runs `make check`.
 
 ## 4. Open items
 
-The list below follows `signoff/pending`, which CI prints after every run. Its figures come from
-the same sign-off run as section 1.
+The list below follows `signoff/pending`, which CI prints after every run, and adds the stretch
+row that signoff prints as unmet. Its figures come from the same sign-off run as section 1.
 
 | Item                    | State                                                                    |
 |-------------------------|--------------------------------------------------------------------------|
-| model_dc row            | the Python model and its bench are not built yet                         |
-| Python model            | not built, with its fits per corner and pytest cases                     |
-| model fault             | comes with the model                                                     |
 | line step               | 243 mV for a 0.3 V step in 1 us, against 30 mV, after three attempts     |
 | brown-out, active       | 13.8 % at slow, against 5 %, after five attempts                         |
+| PSRR (stretch)          | 12.7 dB at slow, against 30 dB; printed unmet, gates nothing             |
 
 One risk is not a row. With 1.5 pF more on GATE at the slow corner, the steps from light load
 rise to 190 to 267 mV (Alrivo design review, section 5), so the gate load of the pass device must
 stay near its estimate when that cell is drawn.
 
-There is no logic in this IP, so there is no logic bench and no digital flow.
+There is no logic in this IP, so there is no logic bench and no OpenROAD flow.
 
 ## 5. Repository
 
@@ -174,6 +202,7 @@ There is no logic in this IP, so there is no logic bench and no digital flow.
 | `signoff/`      | the locked limits, the two configurations and the pending list                    |
 | `crossings/`    | the crossing-corner configuration and the scripts that tabulate records           |
 | `design/`       | the operating-point deck and the script behind the tables of doc/design.rst       |
+| `model/`        | the Python model, its block decks, fits, the model bench, records and pytest cases |
 | `tests/faults/` | planted faults that the sign-off must catch                                       |
 | `tests/cases/`  | patches for the design-review runs                                                |
-| `doc/`          | loop design, design review, design failures, records and the layout picture       |
+| `doc/`          | datasheet, loop design, design review, design failures, records, the typical curves and layout picture, and the scripts that draw them |
