@@ -143,6 +143,7 @@ def fit_loop_point(folder, header, netlist, case, mode, load, statics, cout, div
     drive = read_raw(folder / f"amplifier_fb_{case}.raw", ["v(gate)", "i(vo)"])
     short = read_raw(folder / f"amplifier_gm_{case}.raw", ["i(vgsh)"])
     output = read_raw(folder / f"amplifier_out_{case}.raw", ["i(vgsh)", "i(vo)"])
+    supply = read_raw(folder / f"amplifier_vin_{case}.raw", ["v(gate)", "i(vo)"])
     freq = drive["axis"]
     if not np.allclose(freq, divider_freq):
         raise FitError(f"{case}: the amplifier and divider runs have different frequencies")
@@ -169,7 +170,8 @@ def fit_loop_point(folder, header, netlist, case, mode, load, statics, cout, div
 
     point = LoopPoint(gm1=gm1, mirror_pole=mirror_pole, g1=g1, c1=c1, cgd=cgd, eta_cc=eta_cc,
                       split_zero=split_zero, gm_pass=float(pass_device.gm_at(gate)), beta=beta,
-                      freq=freq, output_admittance=output_admittance, divider_ratio=divider_ratio)
+                      freq=freq, output_admittance=output_admittance, divider_ratio=divider_ratio,
+                      gate_from_vin=supply["v(gate)"], output_from_vin=supply["i(vo)"])
     return point, gain
 
 
@@ -274,6 +276,8 @@ def main():
             figure(f"split_zero_{case}_khz", point.split_zero / 1e3)
             figure(f"ugf_formula_{case}_khz", point.ugf_formula() / 1e3)
             figure(f"gm_pass_{case}_ms", point.gm_pass * 1e3)
+            rejection = np.abs(point.supply_rejection())
+            figure(f"psrr_{case}_100k_db", 20 * math.log10(np.interp(5.0, np.log10(freq_of(point)), rejection)))
         figure(f"pm_{mode}_deg", lowest(pm)[1])
         figure(f"p2_ugf_{mode}", lowest(p2_ratio)[1])
         figure(f"ugf_{mode}_khz", highest(ugf)[1] / 1e3)
@@ -292,6 +296,10 @@ def main():
     sigma = highest(spread)[1]
     figure("vout_low_3s", min(extremes) - 3 * sigma)
     figure("vout_high_3s", max(extremes) + 3 * sigma)
+
+
+def freq_of(point):
+    return point.freq
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ def preamble(title, header, netlist, top=None):
 
 
 SOURCES = """
-vin    vin    0      {vdd+vin_step}
+vin    vin    0      dc {vdd+vin_step} ac {ac_in}
 ven    enx    0      {vdd}
 ren    enx    en     10k
 vmode  modex  0      {mode_on*vdd}
@@ -46,7 +46,7 @@ def amplifier_dc(header, netlist, mode, sweep, line_step, name="amplifier"):
     """Open-loop transfer: FB = VREF + vd swept, at VIN and at VIN + line_step."""
     start, stop, step = sweep
     return (preamble(f"amplifier open loop, {mode}", header, netlist)
-            + f".param mode_on={1 if mode == 'active' else 0} vin_step=0 vout_held={VOUT_HELD} ac_out=0\n"
+            + f".param mode_on={1 if mode == 'active' else 0} vin_step=0 vout_held={VOUT_HELD} ac_out=0 ac_in=0\n"
             + SOURCES + AMPLIFIER
             + "vfb    fb     fbx    0\nefb    fbx    0      vrefx  0      1\n"
             + f"""
@@ -69,13 +69,13 @@ def amplifier_ac(header, netlist, mode, case, target, gate_guess, fb_guess):
     The servo moves FB until the held output source takes `target` amperes, the load and divider
     current of the closed loop. It is bounded to 30 mV about the input that the static fit predicts,
     so Newton's method cannot leave the amplifier's linear range for a solution with the pass
-    device fully on. Three runs follow: FB driven with GATE free, FB driven with GATE shorted to
-    ground by 1 F (the amplifier's Gm1), and VOUT driven with GATE shorted (the current of Cc
-    through the split node, and the output admittance).
+    device fully on. Four runs follow: FB driven with GATE free, FB driven with GATE shorted to
+    ground by 1 F (the amplifier's Gm1), VOUT driven with GATE shorted (the current of Cc through
+    the split node, and the output admittance), and VIN driven with GATE free (supply rejection).
     """
     return (preamble(f"amplifier small signal, {case}", header, netlist)
             + f".param mode_on={1 if mode == 'active' else 0} vin_step=0 vout_held={VOUT_HELD}"
-            + " ac_out=0 ac_fb=1 cshort=1e-18\n"
+            + " ac_out=0 ac_in=0 ac_fb=1 cshort=1e-18\n"
             + SOURCES + AMPLIFIER
             + f"""
 bservo fbs    0      v = {fb_guess:.6f} + 0.03 * tanh(3e6 * (i(vo) - {target:.6e}))
@@ -101,6 +101,12 @@ alterparam ac_out = 1
 reset
 {AC_SWEEP}
 write amplifier_out_{case}.raw i(vgsh) i(vo)
+alterparam cshort = 1e-18
+alterparam ac_out = 0
+alterparam ac_in = 1
+reset
+{AC_SWEEP}
+write amplifier_vin_{case}.raw v(gate) i(vo)
 .endc
 .end
 """)
@@ -170,7 +176,7 @@ def offset_sample(header, netlist, sample, mode, sweep):
     """One mismatch sample: the amplifier's transfer and the divider's ratio."""
     start, stop, step = sweep
     return (preamble(f"mismatch sample {sample}, {mode}", header, netlist)
-            + f".param mode_on={1 if mode == 'active' else 0} vin_step=0 vout_held={VOUT_HELD} ac_out=0\n"
+            + f".param mode_on={1 if mode == 'active' else 0} vin_step=0 vout_held={VOUT_HELD} ac_out=0 ac_in=0\n"
             + SOURCES + AMPLIFIER
             + "vfb    fb     fbx    0\nefb    fbx    0      vrefx  0      1\n"
             + f"vo2    vout2  0      {VOUT_HELD}\nxfb    vout2  fb2    0      alrivo_fb\n"
@@ -188,7 +194,7 @@ def closed_loop(header, netlist, top, mode, sweep):
     """The whole regulator over the mode's load range."""
     start, stop, step = sweep
     return (preamble(f"closed loop, {mode}", header, netlist, top)
-            + f".param mode_on={1 if mode == 'active' else 0} vin_step=0\n"
+            + f".param mode_on={1 if mode == 'active' else 0} vin_step=0 ac_in=0\n"
             + SOURCES
             + """iload  vout   0      10u
 xdut   vin    vout   0      vref   en     mode          alrivo_ldo

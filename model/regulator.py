@@ -116,6 +116,8 @@ class LoopPoint:
     freq: np.ndarray = field(repr=False)
     output_admittance: np.ndarray = field(repr=False)   # VOUT node with GATE at AC ground
     divider_ratio: np.ndarray = field(repr=False)
+    gate_from_vin: np.ndarray = field(default=None, repr=False)     # vG / vIN, FB and VOUT held
+    output_from_vin: np.ndarray = field(default=None, repr=False)   # current into VOUT / vIN, same
 
     def gm1_at(self, freq):
         """Gm1(s) = Gm1 / (1 + s / w_m)."""
@@ -141,6 +143,26 @@ class LoopPoint:
         return (self.divider_ratio * self.gm1_at(freq) * pass_admittance
                 / (self.gate_admittance(freq) * self.output_admittance
                    + self.compensation_admittance(freq) * pass_admittance))
+
+    def supply_rejection(self):
+        """vIN / vOUT of the closed loop on the runs' frequencies.
+
+        VIN enters GATE as Jg = Y1 (vG / vIN) and VOUT as Jo = iO + y_m (vG / vIN), both measured
+        with FB and VOUT held. Then
+            Y1 vG - (beta Gm1 + Yc) vOUT = Jg
+            y_m vG + Y2 vOUT            = Jo
+        """
+        if self.gate_from_vin is None:
+            raise ValueError("the operating point has no run with VIN driven")
+        freq = self.freq
+        y1 = self.gate_admittance(freq)
+        pass_admittance = self.pass_admittance(freq)
+        drive_gate = y1 * self.gate_from_vin
+        drive_out = self.output_from_vin + pass_admittance * self.gate_from_vin
+        feedback = self.divider_ratio * self.gm1_at(freq) + self.compensation_admittance(freq)
+        determinant = y1 * self.output_admittance + feedback * pass_admittance
+        vout = (y1 * drive_out - pass_admittance * drive_gate) / determinant
+        return 1 / vout
 
     def dc_loop_gain(self):
         """T0 = beta Gm1 / G1 gm_p / G2."""
