@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc stb loadstep iq startup psrr noise bias modes linestep brownout
 PYTEST  := $(wildcard model/test_*.py)
 
-.PHONY: all sim check review tools gds layout-png curves datasheet design-table clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim check review tools gds layout-png curves datasheet design-table clean $(addprefix sim-,$(BENCHES)) \
+        model-grid model-loop model-psrr model-records
 
 all: check
 
@@ -154,3 +155,20 @@ datasheet:
 	if [ -f $(DATASHEET_CORE) ]; then core="--core $(DATASHEET_CORE)"; \
 	else echo "note: no $(DATASHEET_CORE), so the rows of signoff/alrivo_ea.toml print as not run"; fi; \
 	python3 doc/datasheet_tables.py $(DATASHEET_VALUES) $$core --label "$$run" --output doc/datasheet_tables.rst
+
+# --------------------------------------------------------------------------------------------------
+# Model records from the last sign-off run, outside CI
+# --------------------------------------------------------------------------------------------------
+# The model is fitted again from each corner's header and cells in the run folder. model-records
+# runs the three records one after another, so no more than three ngspice runs share the machine.
+RECORD_RUN := build/signoff/alrivo/spec
+
+model-grid model-loop model-psrr: model-%: tools
+	@test -d $(RECORD_RUN)/model || { echo "error: no $(RECORD_RUN)/model; run make check first"; exit 1; }
+	python3 -m model.records $* $(RECORD_RUN)
+
+model-records:
+	@status=0; for record in grid loop psrr; do \
+	  $(MAKE) --no-print-directory model-$$record || status=1; \
+	done; \
+	exit $$status

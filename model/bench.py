@@ -179,11 +179,11 @@ def fit_loop_point(folder, header, netlist, case, mode, load, statics, cout, div
 # Offset spread
 # --------------------------------------------------------------------------------------------------
 
-def offset_spread(folder, header, netlist, mode, target, centre):
-    """Spread of VOUT from the amplifier's offset and the divider's ratio over fixed seeds."""
+def offset_spread(folder, header, netlist, mode, target, centre, samples=SAMPLES):
+    """Spread of VOUT from the amplifier's offset and the divider's ratio over fixed seeds 1 to samples."""
     sweep = (centre - OFFSET_SPAN, centre + OFFSET_SPAN, 2 * OFFSET_SPAN / OFFSET_STEPS)
     outputs = []
-    for sample in range(1, SAMPLES + 1):
+    for sample in range(1, samples + 1):
         sample_folder = folder / f"mismatch_{mode}_{sample}"
         sample_folder.mkdir(exist_ok=True)
         write_spiceinit(sample_folder)
