@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks
-from .fit import (FitError, check_one_pole, fit_conductance_and_capacitance, fit_one_pole, fit_pole_over_floor, fit_transfer, highest,
+from .fit import (FitError, check_one_pole, fit_conductance_and_capacitance, fit_one_pole, largest_group, fit_pole_over_floor, fit_transfer, highest,
                   largest_difference, lowest)
 from .rawfile import RawFileError, read_raw
 from .regulator import VREF, Amplifier, LoopPoint, PassDevice, margins, solve_output
@@ -86,16 +86,18 @@ def fit_amplifier(folder, header, netlist, mode, pass_device, beta, divider_cond
     start, stop, _ = MODES[mode]["sweep"]
     gates = [pass_device_gate(pass_device, start * 0.5 + VOUT * divider_conductance + bleeder),
              pass_device_gate(pass_device, stop * 1.2 + VOUT * divider_conductance + bleeder)]
-    low, high = min(gates) - 0.05, max(gates) + 0.05
     search = read_raw(folder / f"search_dc_{mode}.raw", ["v(gate)"])
     gate = search["v(gate)"]
+
+    # the window stops short of the amplifier's lowest GATE, where the pass device is in dropout
+    low, high = max(min(gates) - 0.05, gate.min() + 0.03), max(gates) + 0.05
     inside = (gate >= low) & (gate <= high)
     inside[:-1] |= (gate[:-1] - low) * (gate[1:] - low) <= 0     # a steep transfer can step over
     inside[1:] |= (gate[:-1] - high) * (gate[1:] - high) <= 0    # the whole range in one point
-    reach = search["axis"][inside]
-    if len(reach) == 0:
+    if not inside.any():
         raise FitError(f"{mode}: GATE never enters {low:.3f} to {high:.3f} V for FB within "
                        f"{1e3 * SEARCH_SWEEP[0]:.0f} to {1e3 * SEARCH_SWEEP[1]:.0f} mV of VREF")
+    reach = largest_group(search["axis"], inside)
     first, last = reach.min() - 2 * SEARCH_SWEEP[2], reach.max() + 2 * SEARCH_SWEEP[2]
     sweep = (first, last, (last - first) / TRANSFER_STEPS)
 
@@ -113,11 +115,12 @@ def fit_amplifier(folder, header, netlist, mode, pass_device, beta, divider_cond
         raise FitError(f"{mode}: the transfer fit misses the run by {residual * 1e6:.1f} uV")
 
     # line: vd at constant gate shifts by the difference of the two transfers
-    shifted = np.interp(quiescent, line["v(gate)"], vd) if np.all(np.diff(line["v(gate)"]) > 0) else None
-    if shifted is None:
-        raise FitError(f"{mode}: the transfer at VIN + {LINE_STEP} V is not monotonic")
+    inside_line = (line["v(gate)"] >= low) & (line["v(gate)"] <= high)
+    line_coefficients, line_residual = fit_transfer(line["v(gate)"][inside_line], vd[inside_line], quiescent)
+    if line_residual > 50e-6:
+        raise FitError(f"{mode}: the transfer at VIN + {LINE_STEP} V misses its fit by {line_residual * 1e6:.1f} uV")
     amplifier = Amplifier(coefficients, quiescent)
-    amplifier.line = (shifted - amplifier.input_error(quiescent)) / LINE_STEP
+    amplifier.line = (line_coefficients[0] - coefficients[0]) / LINE_STEP
     return amplifier, bleeder, bias, residual
 
 
@@ -127,7 +130,7 @@ def pass_device_gate(pass_device, wanted):
 
 
 def fit_loop_point(folder, header, netlist, case, mode, load, statics, cout, divider):
-    """Small-signal parameters at one operating point from the three AC runs."""
+    """Small-signal parameters at one operating point from the four AC runs."""
     beta, divider_conductance, divider_freq, divider_ratio, divider_admittance = divider
     amplifier, bleeder, pass_device = statics
     target = load + VOUT * divider_conductance

@@ -144,3 +144,21 @@ def largest_difference(model, reference):
     difference = model - reference
     index = int(np.argmax(np.abs(difference)))
     return index, float(difference[index])
+
+
+def largest_group(axis, selected):
+    """Axis values of the longest run of selected points; of equal runs, the one nearest zero.
+
+    A DC sweep's first point can land on another solution, and its step to the second point then
+    looks like a pass through the gate range."""
+    groups, current = [], []
+    for index, chosen in enumerate(selected):
+        if chosen:
+            current.append(index)
+        elif current:
+            groups.append(current)
+            current = []
+    if current:
+        groups.append(current)
+    best = max(groups, key=lambda group: (len(group), -min(abs(axis[index]) for index in group)))
+    return axis[best]

@@ -102,7 +102,7 @@ def gate_for_current(wanted, vout, vin, pass_device):
 
 @dataclass
 class LoopPoint:
-    """Small-signal parameters at one operating point, from the amplifier's three AC runs, the pass
+    """Small-signal parameters at one operating point, from the amplifier's four AC runs, the pass
     device, the divider and the output capacitor."""
     gm1: float                         # Gm1, pair with degeneration
     mirror_pole: float                 # Hz, pole of Gm1 through the mirror
@@ -200,8 +200,11 @@ def margins(point):
 
     gain_margin = math.inf
     below = np.nonzero(phase <= -180)[0]
-    if len(below):
-        gain_margin = -20 * math.log10(magnitude[below[0]])
+    if len(below) and below[0] > 0:
+        index = below[0] - 1
+        fraction = (-180 - phase[index]) / (phase[index + 1] - phase[index])
+        log_magnitude = math.log(magnitude[index]) + fraction * math.log(magnitude[index + 1] / magnitude[index])
+        gain_margin = -20 * log_magnitude / math.log(10)
 
     late = np.nonzero(phase <= -135)[0]
     if not len(late):

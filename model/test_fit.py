@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from model.fit import (FitError, check_one_pole, fit_conductance_and_capacitance, fit_one_pole,
-                       fit_pole_over_floor, fit_transfer, highest, largest_difference, lowest, one_pole)
+                       fit_pole_over_floor, fit_transfer, highest, largest_difference, largest_group, lowest,
+                       one_pole)
 
 FREQ  = np.logspace(1, 7, 121)
 GAIN  = 224.0
@@ -145,3 +146,20 @@ def test_picks_refuse_nothing_to_pick():
         highest({})
     with pytest.raises(FitError):
         largest_difference([1.2], [1.2, 1.2])
+
+
+@pytest.mark.parametrize("selected, expected", [
+    ([True, True, False, False, True, True, True, False], [0.0, 0.001, 0.002]),
+    ([False, True, True, True, False, False, True, True], [-0.003, -0.002, -0.001]),
+])
+def test_largest_group_takes_the_longest_run_in_both_orders(selected, expected):
+    axis = np.array([-0.004, -0.003, -0.002, -0.001, 0.0, 0.001, 0.002, 0.003])
+    assert list(largest_group(axis, np.array(selected))) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("axis", [np.array([-0.150, -0.149, -0.148, -0.127, -0.126, -0.125]),
+                                  np.array([0.125, 0.126, 0.127, 0.148, 0.149, 0.150])])
+def test_largest_group_of_equal_runs_takes_the_one_nearest_zero(axis):
+    selected = np.array([True, True, False, False, True, True])
+    group = largest_group(axis, selected)
+    assert np.all(np.abs(group) < 0.128)

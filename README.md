@@ -166,7 +166,6 @@ The commands below cover normal work. The test command is `make check`.
 | `make review`       | the design-review runs on patched copies, outside CI                                  |
 | `make crossings`    | the shortest bench of each block at the crossing corners, outside CI (doc/records.rst) |
 | `make mismatch`     | 300 mismatch samples of the dc bench at tt, outside CI (doc/records.rst)               |
-| `make model-records` | the model's output window, loop margins and supply rejection from the last sign-off run, outside CI (doc/records.rst) |
 | `make design-table` | operating points and poles behind doc/design.rst, outside CI                          |
 | `make layout-png`   | redraws doc/alrivo_ea_layout.png from the GDS                                         |
 | `make curves`       | draws the typical curves of the datasheet from the run that `make check` leaves       |
