@@ -2,7 +2,7 @@
 Alrivo datasheet
 ================
 
-.. |curves_run| replace:: signoff run at commit 2005a3d
+.. |curves_run| replace:: signoff run at commit 1aac5d6
 
 1. Description
 ==============
@@ -114,8 +114,22 @@ thresholds of EN and MODE have not been characterised.
 
 .. include:: datasheet_tables.rst
 
-6. Typical curves
-=================
+6. Model
+========
+
+A Python model of the static errors and the loop is fitted at each corner by the model bench of
+every sign-off run, from block runs of the same netlists as the tables (Alrivo loop design, section
+5). Its rows in section 5 are labelled model. It reproduces the closed-loop output over each mode's
+load range within 3 uV at every corner, and its phase margins lie 0.4 to 4.0 degrees above those of
+the stb bench. Outside CI, ``make model-records`` runs it over the whole VIN, temperature, load and
+mode grid with a longer mismatch run, over load in fine steps and over frequency (Alrivo records,
+sections 6 to 8). Over the 27 points of that grid, with a sigma of 3.5 to 3.7 mV from 30 seeds per
+mode, the model predicts an untrimmed yield in 1.17 to 1.23 V that rounds to 100.0000 %, the largest
+loss being 1.3e-4 ppm at fast, 3.3 V and 85 C (model, make model-records at commit 1aac5d6 on the
+sign-off run at the same commit).
+
+7. Typical curves
+==================
 
 The curves below are taken at the tt corner (tt, 2.5 V, 27 C) on the schematic with the extracted
 alrivo_ea, the same netlist as the tables of section 5.
@@ -162,7 +176,7 @@ alrivo_ea, the same netlist as the tables of section 5.
    Output noise density against frequency in active mode. Schematic with the extracted alrivo_ea,
    tt, |curves_run|.
 
-7. Unmet figures
+8. Unmet figures
 ================
 
 Three rows of section 5 miss their limits. The line step and the active brown-out are rows of the
@@ -170,41 +184,42 @@ project's own, and both stand on the pending list of the sign-off after their re
 The PSRR row is a stretch row of the specification, printed but gating nothing.
 
 PSRR at 100 kHz and 5 mA in active mode is 12.7 dB at the slow corner, 16.3 dB at tt and 20.2 dB
-at fast (schematic, signoff run at commit 2005a3d), against the stretch limit of 30 dB. The best
+at fast (schematic, signoff run at commit 1aac5d6), against the stretch limit of 30 dB. The best
 figure is therefore the 20.2 dB of the fast corner. The loop gain left at 100 kHz is too small to
 reject more, and no attempt to raise it has been made (Alrivo design review, section 1).
 
 A VIN step of 0.3 V in 1 us moves the output by up to 243 mV in sleep at 200 uA at the slow corner
-(schematic, signoff run at commit 2005a3d), against 30 mV. The pass device changes its current
+(schematic, signoff run at commit 1aac5d6), against 30 mV. The pass device changes its current
 through its output conductance faster than the sleep loop can follow. The lowest figure recorded
 is 220 mV, in the sign-off run of the first cut (schematic), before the degeneration lowered the
 bandwidth of the sleep loop. The two attempts that followed gave 240.3 and 239.3 mV (schematic,
 linestep runs at the slow corner, Alrivo design failures, section 11).
 
 When VIN returns from 0.8 V in 1 us after 30 us in active mode, the output overshoots by 13.8 % at
-the slow corner (schematic, signoff run at commit 2005a3d), against 5 %. GATE must rise from near
+the slow corner (schematic, signoff run at commit 1aac5d6), against 5 %. GATE must rise from near
 VSS while VIN returns. The best figure recorded is 6.1 %, with a 10 pF MIM capacitor from VIN to
 GATE that raised the load step from 0.1 mA to 744 mV and was withdrawn (schematic, brownout and
 loadstep runs at the slow corner, Alrivo design failures, section 12). In sleep mode the same
 brown-out stays within its limit.
 
-8. Size and layout
+9. Size and layout
 ==================
 
 The drawn core alrivo_ea is 107.8 um by 124.6 um, and the LVS check of its sign-off gives an area
-of 13 435 um\ :sup:`2` (extracted, signoff run of signoff/alrivo_ea.toml at commit 2005a3d). The
+of 13 435 um\ :sup:`2` (extracted, signoff run of signoff/alrivo_ea.toml at commit 1aac5d6). The
 other six cells are not drawn yet, so the area of the macro is not known. The twelve plates of
-alrivo_cout alone cover 67 500 um\ :sup:`2` in its schematic at commit 2005a3d.
+alrivo_cout alone cover 67 500 um\ :sup:`2` in its schematic at commit 1aac5d6.
 
 .. figure:: alrivo_ea_layout.png
    :alt: Layout of alrivo_ea
 
    The drawn core alrivo_ea, with Cc at the top, the mirror in the middle and the tail, input
-   pair and degeneration at the bottom. Extracted, picture drawn by make layout-png at commit
-   5d94a5b, before commit 2005a3d widened the input devices from 9 um to 12 um.
+   pair and degeneration at the bottom. Drawn layout (the netlist extracted from it is the one
+   simulated), picture drawn by make layout-png from the layout script at commit a29a002, which
+   is unchanged since commit 2005a3d.
 
-9. Not yet characterised
-========================
+10. Not yet characterised
+=========================
 
 The pass device, the divider, the soft start, the assist block, the bias and the output capacitor
 are schematics with estimated wire loads, so every figure of section 5 except the gain of
@@ -216,8 +231,6 @@ the estimate.
 
 The items below have not been characterised at all.
 
-- The Python model of the static errors and the loop, with its fits per corner. Its rows print as
-  not run in section 5.
 - Absolute maximum ratings, and the switching thresholds of EN and MODE.
 - Capacitance on VOUT beyond the macro's own 100 pF, and loads that are not current sinks.
 - Mismatch on any transient, and at any corner other than tt.
@@ -228,4 +241,4 @@ Outside the sign-off, the shortest testbench of each block was run at six crossi
 VIN, temperature and passives, and the dc testbench at tt with 300 mismatch samples (schematic with
 the extracted alrivo_ea, make crossings and make mismatch at commit 2005a3d). Every row held at
 every crossing, and the output stayed within 1.1868 to 1.2128 V over the 300 samples (Alrivo
-crossings and mismatch, sections 3 and 4).
+records, sections 3 and 4).

@@ -132,7 +132,7 @@ with VOUT held, Yc = s (Cgd + eta Cc / (1 + s / wz)) carries Cc's current throug
 GATE, y_m = gm_p - s Cgd is the pass device, and Y2 is the VOUT node with GATE held, the divider
 and the output capacitor. Supply rejection follows from the same nodes with VIN driven.
 
-The table below gives the fitted loop at each corner, from the sign-off run at commit a29a002,
+The table below gives the fitted loop at each corner, from the sign-off run at commit 1aac5d6,
 with the phase margin of the stb bench (Tian injection on the transistors) in the same run. p2 is
 taken as in section 3.
 
@@ -157,8 +157,8 @@ The model's phase margins lie 0.4 to 4.0 degrees above those of the transistors,
 at full load in active, because the model leaves out the pole of the FB node with the pair's gate
 and the mirror's zero. A0 here is Gm1 / G1 with the assist's devices on GATE, so it lies below the
 drawn core's own gain row (ea_gain, alrivo_ea alone), most in active, where the keep-alive sink
-loads GATE. At 100 kHz and 5 mA in active, the model's supply rejection at slow is 12.7 dB
-against 12.7 dB from the psrr bench.
+loads GATE. At 100 kHz and 5 mA in active, the model's supply rejection is 16.4, 12.7 and 20.2 dB
+at tt, slow and fast, against 16.3, 12.7 and 20.2 dB from the psrr bench in the same run.
 
 The fitted p2/UGF is lowest in active at 10 uA at the fast corner, 2.87, against the 2.2 of the
 sizing rule; it is 4.0 at tt and 5.7 at slow, and 5.5 or more in sleep. The project rows

@@ -344,7 +344,7 @@ Its findings and the runs that answer them are below.
 ===============================
 
 Three figures stay unmet after their recorded attempts and are printed as such by every sign-off
-run, with their best figures below (sign-off run at commit a29a002). None of them is eased.
+run, with their best figures below (sign-off run at commit 1aac5d6). None of them is eased.
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,7 @@ amplifier, MODE scales its output tenfold, and the reference is soft-started ins
 ## 1. Results
 
 The table below gives every figure of the specification and the main figures of the design. All
-of them come from one run of `signoff run signoff/alrivo.toml` at commit RUNCOMMIT. The source
+of them come from one run of `signoff run signoff/alrivo.toml` at commit 1aac5d6. The source
 column says where each figure comes from. "Schematic" figures are transistor simulations in which
 every bench simulates the extracted netlist of the drawn core alrivo_ea together with the
 schematics of the other cells (bias, soft start, assist, pass device, divider and output
@@ -98,7 +98,7 @@ temperature over -20, 27 and 85 C at each corner, and the mismatch rows run 30 f
 | Model p2 / UGF, sleep                            | >= 2.2           | 8.54               | 5.51                 | fast                 | model     |
 | Model p2 / UGF, active                           | >= 2.2           | 4.01               | 2.87                 | fast                 | model     |
 | Model phase margin, active, 10 uA                | -                | 76.9 deg           | 70.8 deg             | fast                 | model     |
-| Model PSRR at 100 kHz, 5 mA                      | -                | MODELPSRRTT        | MODELPSRRSLOW        | slow                 | model     |
+| Model PSRR at 100 kHz, 5 mA                      | -                | 16.4 dB        | 12.7 dB        | slow                 | model     |
 
 Three figures are unmet. The PSRR stretch row misses at every corner and is printed as such by
 signoff, because the loop gain at 100 kHz is only 3 to 7 with a current-sink load. A 0.3 V VIN
@@ -111,7 +111,7 @@ corner. The last two are project rows, listed in `signoff/pending` after their r
 The model agrees with the closed-loop DC sweep of the transistors within microvolts, because it
 is fitted from the same devices at the same corner; its phase margins lie 0.4 to 4.0 degrees above
 those of the stb bench, and its supply rejection at 100 kHz matches the psrr bench within
-MODELPSRRGAP dB (Alrivo loop design, section 5). Records of the model over the whole VIN, temperature,
+0.1 dB (Alrivo loop design, section 5). Records of the model over the whole VIN, temperature,
 load and mode grid, over load in fine steps and over frequency are in doc/records.rst.
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the electrical
@@ -123,15 +123,15 @@ and `make mismatch` at commit 2005a3d, recorded in doc/records.rst). Every row h
 crossing, and all 300 samples stay within 1.1868 to 1.2128 V.
 
 The drawn core is signed off on its own by `signoff run signoff/alrivo_ea.toml` (SIGNOFF PASS at
-commit RUNCOMMIT): zero DRC errors in the kit's deck, an LVS match, its open-loop gain row at tt,
+commit 1aac5d6): zero DRC errors in the kit's deck, an LVS match, its open-loop gain row at tt,
 slow and fast on the extracted netlist, and its planted layout fault caught. The cell is
 107.8 x 124.6 um. A picture of it is in `doc/alrivo_ea_layout.png`.
 
-Each sign-off run applies the planted faults of `tests/faults/` to copies and requires their rows
-to fail: Cc at a quarter of its area in the schematic and the layout script (phase margin in
-active at 10 uA), the keep-alive sink on GATE drawn at 1 um against its 4 um twin (the model's
-static error, 115 mV at tt) and, in the drawn core's own configuration, a missing via stack on D1
-(LVS). All three were caught at commit RUNCOMMIT.
+Each sign-off run applies the planted faults of `tests/faults/` to copies and requires their rows to
+fail: Cc at a quarter of its area in the schematic and the layout script (phase margin in active at
+10 uA), the keep-alive sink on GATE drawn at 1 um against its 4 um twin (the model's static error,
+47 to 210 mV over the three corners against 8 mV) and, in the drawn core's own configuration, a
+missing via stack on D1 (LVS). All three were caught at commit 1aac5d6.
 
 ## 2. Pins
 
