@@ -283,10 +283,12 @@ tables, after the three stb runs of section 3 were repeated.
 This record runs the Python model of the model bench over the grid of the output rows and
 predicts the untrimmed yield. Its figures come from the model fitted to the extracted netlist of
 alrivo_ea with the schematics of the other cells. ``make model-grid`` made them from the run folder
-build/signoff/alrivo/spec of the sign-off run at commit a29a002
-(a29a0024ad47c405568730d0b990dab6fd894651), which supplies the transistor figures and the cells
-and headers that the model was fitted to. The model code is that of commit 06cdfae, which adds the
-records. The target made 340 ngspice runs, at most three at a time, in 7 min 30 s.
+build/signoff/alrivo/spec of the sign-off run at commit 1aac5d6
+(1aac5d6e59558d052366dafba81a2a543cd84ebc), which supplies the transistor figures and the cells
+and headers that the model was fitted to. The model code is that of the same commit. Nothing in
+``netlist/``, ``layout/`` or ``bench/`` changed after commit a29a002, and every transistor figure
+in sections 6 to 8 equals that of the sign-off run at a29a002. The target made 342 ngspice runs,
+at most three at a time, in 6 min 15 s.
 
 The .temp and .param vdd lines of each corner's header were replaced for VIN 1.6, 2.5 and 3.3 V
 and -20, 27 and 85 C. At each of the 27 points the divider, the pass device and the amplifier's
@@ -295,16 +297,16 @@ range. The closed-loop sweep of the model bench was not run. The spread comes fr
 (1 to 30) per mode at each corner's own VIN and temperature, at the lightest load, with the offset
 deck of the model bench.
 
-The model's lowest and highest VOUT at each point are given below in volts. Four points failed,
-and they are described at the end of this section.
+The model's lowest and highest VOUT at each point are given below in volts. Every one of the 27
+points fitted.
 
 ======  =======  ========  =========  ==========  ==========  ===========
 Corner  VIN (V)  Temp (C)  Sleep low  Sleep high  Active low  Active high
 ======  =======  ========  =========  ==========  ==========  ===========
 tt      1.6      -20       1.1999     1.2005      1.1977      1.2030
 tt      1.6      27        1.1999     1.2006      1.1977      1.2037
-tt      1.6      85        failed     failed      failed      failed
-tt      2.5      -20       failed     failed      failed      failed
+tt      1.6      85        1.1999     1.2009      1.1977      1.2050
+tt      2.5      -20       1.2000     1.2005      1.1984      1.2026
 tt      2.5      27        1.1999     1.2006      1.1984      1.2033
 tt      2.5      85        1.1999     1.2009      1.1984      1.2045
 tt      3.3      -20       1.2000     1.2006      1.1984      1.2032
@@ -312,8 +314,8 @@ tt      3.3      27        1.2000     1.2007      1.1983      1.2040
 tt      3.3      85        1.2000     1.2011      1.1983      1.2057
 slow    1.6      -20       1.1998     1.2004      1.1972      1.2029
 slow    1.6      27        1.1998     1.2005      1.1972      1.2035
-slow    1.6      85        failed     failed      failed      failed
-slow    2.5      -20       failed     failed      failed      failed
+slow    1.6      85        1.1997     1.2008      1.1971      1.2046
+slow    2.5      -20       1.1999     1.2004      1.1980      1.2025
 slow    2.5      27        1.1998     1.2005      1.1979      1.2031
 slow    2.5      85        1.1998     1.2008      1.1979      1.2042
 slow    3.3      -20       1.1999     1.2005      1.1980      1.2029
@@ -346,21 +348,22 @@ fast    active  3.3      85        30     3.48        -4.75              +6.49
 
 The yield takes a part's offset as one draw shared by every condition, so it is
 Phi((1.23 - highest) / sigma) - Phi((1.17 - lowest) / sigma), with sigma the larger of the two
-modes. The overall row takes the largest sigma of the three corners. Each row covers the points
-that fitted, and the table below gives their count.
+modes. The overall row takes the largest sigma of the three corners. The table below gives the
+yield of each corner over its nine points and the overall yield over all 27.
 
 =======  ========  ==========  ==========================  ===========  =========================  ==========  ==================  ===================  =========  ==========
 Corner   Points    Lowest (V)  At                          Highest (V)  At                         Sigma (mV)  Low margin (sigma)  High margin (sigma)  Yield (%)  Loss (ppm)
 =======  ========  ==========  ==========================  ===========  =========================  ==========  ==================  ===================  =========  ==========
-tt       7 of 9    1.1977      tt, 1.6 V, 27 C, active     1.2057       tt, 3.3 V, 85 C, active    3.59        7.7                 6.8                  100.0000   5.87e-06
-slow     7 of 9    1.1972      slow, 1.6 V, 27 C, active   1.2051       slow, 3.3 V, 85 C, active  3.52        7.7                 7.1                  100.0000   7.62e-07
+tt       9 of 9    1.1977      tt, 1.6 V, 27 C, active     1.2057       tt, 3.3 V, 85 C, active    3.59        7.7                 6.8                  100.0000   5.87e-06
+slow     9 of 9    1.1971      slow, 1.6 V, 85 C, active   1.2051       slow, 3.3 V, 85 C, active  3.52        7.7                 7.1                  100.0000   7.63e-07
 fast     9 of 9    1.1983      fast, 1.6 V, -20 C, active  1.2066       fast, 3.3 V, 85 C, active  3.70        7.7                 6.3                  100.0000   0.000129
-overall  23 of 27  1.1972      slow, 1.6 V, 27 C, active   1.2066       fast, 3.3 V, 85 C, active  3.70        7.4                 6.3                  100.0000   0.000129
+overall  27 of 27  1.1971      slow, 1.6 V, 85 C, active   1.2066       fast, 3.3 V, 85 C, active  3.70        7.3                 6.3                  100.0000   0.000129
 =======  ========  ==========  ==========================  ===========  =========================  ==========  ==================  ===================  =========  ==========
 
 The predicted untrimmed yield rounds to 100.0000 % at every corner. The largest loss is
 1.29e-4 ppm, at fast and overall, where the highest VOUT of 1.2066 V (3.3 V, 85 C, active) lies
-6.3 sigma below 1.23 V with sigma 3.70 mV.
+6.3 sigma below 1.23 V with sigma 3.70 mV. The lowest VOUT of 1.1971 V (slow, 1.6 V, 85 C,
+active) lies 7.3 sigma above 1.17 V.
 
 The rows vout_low and vout_high of the dc bench are set beside the model's VOUT at the same corner,
 VIN and temperature below.
@@ -372,13 +375,13 @@ tt temp=-20 vdd=1.6    1.1978        1.1977     -0.02      1.2030         1.2030
 tt temp=-20 vdd=3.3    1.1984        1.1984     -0.01      1.2032         1.2032     +0.00
 tt temp=27 vdd=1.6     1.1978        1.1977     -0.02      1.2037         1.2037     -0.00
 tt temp=27 vdd=3.3     1.1983        1.1983     -0.02      1.2040         1.2040     -0.00
-tt temp=85 vdd=1.6     1.1978        failed     failed     1.2050         failed     failed
+tt temp=85 vdd=1.6     1.1978        1.1977     -0.02      1.2050         1.2050     +0.00
 tt temp=85 vdd=3.3     1.1983        1.1983     -0.02      1.2057         1.2057     -0.00
 slow temp=-20 vdd=1.6  1.1972        1.1972     -0.02      1.2029         1.2029     -0.00
 slow temp=-20 vdd=3.3  1.1980        1.1980     -0.02      1.2029         1.2029     +0.00
 slow temp=27 vdd=1.6   1.1972        1.1972     -0.02      1.2035         1.2035     -0.00
 slow temp=27 vdd=3.3   1.1979        1.1979     -0.02      1.2037         1.2037     +0.00
-slow temp=85 vdd=1.6   1.1971        failed     failed     1.2046         failed     failed
+slow temp=85 vdd=1.6   1.1971        1.1971     -0.02      1.2046         1.2046     +0.00
 slow temp=85 vdd=3.3   1.1978        1.1978     -0.02      1.2051         1.2051     +0.00
 fast temp=-20 vdd=1.6  1.1983        1.1983     -0.01      1.2033         1.2033     -0.00
 fast temp=-20 vdd=3.3  1.1988        1.1988     -0.02      1.2035         1.2035     -0.00
@@ -388,8 +391,8 @@ fast temp=85 vdd=1.6   1.1985        1.1984     -0.03      1.2057         1.2057
 fast temp=85 vdd=3.3   1.1989        1.1989     -0.02      1.2066         1.2066     +0.00
 =====================  ============  =========  =========  =============  =========  =========
 
-At the 16 points that fitted, the model's lowest VOUT lies 0.01 to 0.03 mV below the dc bench's
-vout_low, and its highest VOUT lies within 0.01 mV of vout_high.
+At all 18 points the model's lowest VOUT lies 0.01 to 0.03 mV below the dc bench's vout_low, and
+its highest VOUT lies within 0.01 mV of vout_high.
 
 The mismatch rows are compared below. The transistor columns give the lowest vout_low_mismatch and
 the highest vout_high_mismatch over the 30 samples of the sign-off run at tt. The model columns add
@@ -406,35 +409,10 @@ The model's extremes lie 0.56 mV below and 0.49 mV above the lowest vout_low_mis
 3.3 V, and 2.91 and 2.65 mV above the highest vout_high_mismatch. The model's seeds run on its own
 block deck, so they are not the same draws as the samples of the dc bench.
 
-Four of the 27 fits failed, so the target ended with a non-zero exit code. They are listed below
-with the message of the fit.
-
-============  ==========================================================================
-Point         Failure
-============  ==========================================================================
-slow 1.6 85   FitError: active: the transfer fit misses the run by 73080.8 uV
-slow 2.5 -20  FitError: active: the transfer at VIN + 0.1 V is not monotonic
-tt 1.6 85     FitError: active: the transfer fit misses the run by 16051.4 uV
-tt 2.5 -20    FitError: the transfer has 6 points in the gate range, too few for order 6
-============  ==========================================================================
-
-The fits fail in the amplifier fit of the model bench, for three reasons:
-
-- At tt, 2.5 V and -20 C in sleep, the first point of the coarse search (FB 150 mV below VREF)
-  converged with GATE at 2.471 V, and the next point gave 0.616 V. The fit takes that step for a
-  crossing of its gate range, so the fine sweep spans -151 to +3 mV and only 6 of its points fall
-  in the range.
-- At slow, 2.5 V and -20 C in active, one point of the sweep at VIN + 0.1 V (FB 2.44 mV above
-  VREF) has GATE at 2.573 V between neighbours of 2.008 and 2.010 V, so the line transfer is not
-  monotonic.
-- At 85 C and 1.6 V in active, GATE does not fall below 0.666 V (tt) and 0.624 V (slow). The fit
-  range runs 50 mV below the gate that carries 1.2 times the largest load, to 0.666 and 0.599 V,
-  so it takes in the flat part of the transfer, and the polynomial misses the run by 16.1 and
-  73.1 mV. GATE at 5 mA is 0.749 and 0.682 V there, above that floor.
-
-At the two failed points that the dc bench covers (85 C and 1.6 V), its figures are 1.1978 to
-1.2050 V at tt and 1.1971 to 1.2046 V at slow. The model gives 1.1977 to 1.2057 V and 1.1972 to
-1.2051 V over the points that fitted at those corners.
+With the model code of commit 06cdfae four points failed in the amplifier fit (tt and slow at
+1.6 V and 85 C and at 2.5 V and -20 C). All four fit with the amplifier fit of commit 1aac5d6,
+whose window ends 30 mV above the amplifier's lowest GATE and whose line transfer is fitted with
+the same polynomial as the main one, and the other 23 points give the same VOUT as before.
 
 7. Model loop margins over load
 ===============================
@@ -442,37 +420,38 @@ At the two failed points that the dc bench covers (85 C and 1.6 V), its figures 
 This record sets the model's loop margins over each mode's load range against the stb bench. Its
 figures come from the model fitted to the extracted netlist of alrivo_ea with the schematics of
 the other cells. ``make model-loop`` made them from build/signoff/alrivo/spec, the sign-off run at
-commit a29a002 for the transistor figures, with the model code of commit 06cdfae. The target made
-141 ngspice runs, at most three at a time, in 6 min 1 s.
+commit 1aac5d6 for the transistor figures, with the model code of the same commit. The target made
+141 ngspice runs, at most three at a time, in 5 min 50 s.
 
 At each corner's own VIN and temperature the static blocks and the output capacitor were fitted
 once. The loop was then fitted at each load from the four AC runs of the amplifier_ac deck, as in
 the model bench. The loads are 16 log-spaced over each mode's range, and the four inner loads of the
-stb bench in each mode are added. The model's gain margin is read at the first frequency of the
-deck's grid (20 points per decade) past -180 deg, without interpolation, so it steps by up to
-about 2 dB from one load to the next.
+stb bench in each mode are added. Loads are printed to three digits, and the row of 110 uA in
+sleep holds the log-spaced load of 109.9 uA. The model's gain margin is interpolated in log
+magnitude between the two frequencies of the deck's grid (20 points per decade) on either side of
+-180 deg. It changes by at most 0.7 dB from one load to the next in sleep and 1.2 dB in active.
 
 The model's figures in sleep are given below, with PM in deg, GM in dB and UGF in kHz.
 
 =======  =====  =====  ======  =========  =======  =======  ========  ===========  =======  =======  ========  ===========
 Load     tt PM  tt GM  tt UGF  tt p2/UGF  slow PM  slow GM  slow UGF  slow p2/UGF  fast PM  fast GM  fast UGF  fast p2/UGF
 =======  =====  =====  ======  =========  =======  =======  ========  ===========  =======  =======  ========  ===========
-10 uA    93.3   20.9   93      8.54       96.6     21.0     60        11.73        87.0     23.0     155       5.51
-12.2 uA  94.0   21.4   93      9.43       97.0     18.8     60        12.86        88.6     23.5     155       6.19
-14.9 uA  94.7   19.3   93      10.39      97.3     19.5     60        14.08        89.9     21.5     155       6.93
-18.2 uA  95.2   19.9   93      11.43      97.6     17.2     60        15.37        91.0     22.0     155       7.73
-22.2 uA  95.7   20.6   93      12.54      97.8     18.1     60        16.72        92.0     22.6     155       8.59
-27.1 uA  96.0   18.3   93      13.71      98.0     19.0     60        18.20        92.7     20.5     155       9.51
-33.1 uA  96.4   19.1   93      14.95      98.2     16.7     60        19.79        93.4     21.1     155       10.49
-40.5 uA  96.6   16.9   93      16.29      98.3     17.8     60        21.41        93.9     18.9     155       11.53
-49.4 uA  96.8   17.8   93      17.71      98.4     15.5     60        23.12        94.4     19.7     155       12.61
-60.3 uA  97.0   18.9   93      19.16      98.5     16.9     60        24.96        94.7     20.6     155       13.77
-73.7 uA  97.1   16.7   93      20.71      98.6     14.7     60        26.82        95.0     18.4     155       15.00
-90 uA    97.3   18.0   93      22.34      98.7     16.2     60        28.76        95.3     19.5     155       16.27
-110 uA   97.4   15.9   93      23.98      98.7     17.9     60        30.83        95.5     17.4     155       17.58
-134 uA   97.4   17.5   93      25.73      98.8     15.9     60        32.86        95.7     18.6     155       18.98
-164 uA   97.5   15.5   92      27.54      98.8     17.8     60        35.07        95.8     16.6     155       20.40
-200 uA   97.6   17.2   92      29.36      98.8     16.0     60        37.24        95.9     18.0     155       21.87
+10 uA    93.3   20.4   93      8.54       96.6     18.4     60        11.73        87.0     22.5     155       5.51
+12.2 uA  94.0   19.9   93      9.43       97.0     17.9     60        12.86        88.6     22.0     155       6.19
+14.9 uA  94.7   19.2   93      10.39      97.3     17.3     60        14.08        89.9     21.4     155       6.93
+18.2 uA  95.2   18.8   93      11.43      97.6     16.8     60        15.37        91.0     21.0     155       7.73
+22.2 uA  95.7   18.2   93      12.54      97.8     16.4     60        16.72        92.0     20.4     155       8.59
+27.1 uA  96.0   17.7   93      13.71      98.0     15.8     60        18.20        92.7     19.9     155       9.51
+33.1 uA  96.4   17.3   93      14.95      98.2     15.6     60        19.79        93.4     19.4     155       10.49
+40.5 uA  96.6   16.7   93      16.29      98.3     15.2     60        21.41        93.9     18.8     155       11.53
+49.4 uA  96.8   16.5   93      17.71      98.4     15.0     60        23.12        94.4     18.5     155       12.61
+60.3 uA  97.0   16.1   93      19.16      98.5     14.9     60        24.96        94.7     18.0     155       13.77
+73.7 uA  97.1   15.9   93      20.71      98.6     14.6     60        26.82        95.0     17.6     155       15.00
+90 uA    97.3   15.7   93      22.34      98.7     14.7     60        28.76        95.3     17.3     155       16.27
+110 uA   97.4   15.5   93      23.98      98.7     14.6     60        30.83        95.5     17.0     155       17.58
+134 uA   97.4   15.5   93      25.73      98.8     14.8     60        32.86        95.7     16.8     155       18.98
+164 uA   97.5   15.3   92      27.54      98.8     14.8     60        35.07        95.8     16.5     155       20.40
+200 uA   97.6   15.5   92      29.36      98.8     15.0     60        37.24        95.9     16.6     155       21.87
 =======  =====  =====  ======  =========  =======  =======  ========  ===========  =======  =======  ========  ===========
 
 The model's figures in active are given below in the same units.
@@ -480,22 +459,22 @@ The model's figures in active are given below in the same units.
 =======  =====  =====  ======  =========  =======  =======  ========  ===========  =======  =======  ========  ===========
 Load     tt PM  tt GM  tt UGF  tt p2/UGF  slow PM  slow GM  slow UGF  slow p2/UGF  fast PM  fast GM  fast UGF  fast p2/UGF
 =======  =====  =====  ======  =========  =======  =======  ========  ===========  =======  =======  ========  ===========
-10 uA    76.9   31.7   622     4.01       82.4     31.3     419       5.66         70.8     31.2     933       2.87
-15.1 uA  79.7   31.9   630     4.77       84.9     31.1     423       6.84         73.1     31.9     950       3.27
-22.9 uA  82.4   31.8   636     5.78       87.1     30.6     425       8.29         75.9     30.2     967       3.84
-34.7 uA  85.0   29.3   640     7.04       88.9     27.7     426       9.98         78.8     30.3     982       4.62
-52.4 uA  87.1   28.7   643     8.52       90.3     26.9     427       11.91        81.7     30.1     993       5.63
-79.4 uA  88.8   28.1   645     10.20      91.4     26.2     427       14.00        84.2     27.5     1001      6.84
-120 uA   90.1   27.5   645     12.06      92.2     25.6     427       16.28        86.2     27.0     1006      8.24
-182 uA   91.0   24.4   645     14.08      92.7     25.2     427       18.74        87.8     26.5     1008      9.81
-275 uA   91.7   23.9   645     16.24      93.2     24.9     427       21.40        89.1     26.0     1010      11.52
-416 uA   92.3   23.6   645     18.56      93.5     21.6     427       24.26        90.0     25.6     1010      13.35
-630 uA   92.7   23.4   645     21.06      93.7     21.5     426       27.35        90.7     22.6     1010      15.32
-953 uA   93.0   23.3   645     23.77      93.9     21.5     426       30.72        91.3     22.4     1009      17.45
-1.44 mA  93.2   20.1   644     26.71      94.0     21.7     425       34.41        91.7     22.3     1009      19.75
-2.18 mA  93.4   20.2   644     29.92      94.1     22.1     424       38.44        92.0     22.4     1008      22.24
-3.3 mA   93.5   20.4   643     33.43      94.2     19.1     422       42.86        92.3     22.5     1007      24.93
-5 mA     93.6   20.8   643     37.22      94.2     20.1     419       47.69        92.4     19.5     1006      27.84
+10 uA    76.9   31.3   622     4.01       82.4     30.8     419       5.66         70.8     30.8     933       2.87
+15.1 uA  79.7   30.6   630     4.77       84.9     29.8     423       6.84         73.1     30.4     950       3.27
+22.9 uA  82.4   29.7   636     5.78       87.1     28.7     425       8.29         75.9     29.8     967       3.84
+34.7 uA  85.0   28.8   640     7.04       88.9     27.6     426       9.98         78.8     29.1     982       4.62
+52.4 uA  87.1   27.7   643     8.52       90.3     26.4     427       11.91        81.7     28.3     993       5.63
+79.4 uA  88.8   26.6   645     10.20      91.4     25.2     427       14.00        84.2     27.3     1001      6.84
+120 uA   90.1   25.4   645     12.06      92.2     24.1     427       16.28        86.2     26.3     1006      8.24
+182 uA   91.0   24.3   645     14.08      92.7     23.0     427       18.74        87.8     25.3     1008      9.81
+275 uA   91.7   23.3   645     16.24      93.2     22.0     427       21.40        89.1     24.3     1010      11.52
+416 uA   92.3   22.4   645     18.56      93.5     21.1     427       24.26        90.0     23.4     1010      13.35
+630 uA   92.7   21.5   645     21.06      93.7     20.4     426       27.35        90.7     22.4     1010      15.32
+953 uA   93.0   20.6   645     23.77      93.9     19.8     426       30.72        91.3     21.7     1009      17.45
+1.44 mA  93.2   19.9   644     26.71      94.0     19.3     425       34.41        91.7     20.9     1009      19.75
+2.18 mA  93.4   19.4   644     29.92      94.1     18.9     424       38.44        92.0     20.3     1008      22.24
+3.3 mA   93.5   19.0   643     33.43      94.2     19.0     422       42.86        92.3     19.6     1007      24.93
+5 mA     93.6   18.7   643     37.22      94.2     19.7     419       47.69        92.4     19.2     1006      27.84
 =======  =====  =====  ======  =========  =======  =======  ========  ===========  =======  =======  ========  ===========
 
 The stb bench's figures at its six loads per mode are set beside the model's at the same loads
@@ -504,48 +483,48 @@ below. They are read from the bench's log and agree with the rows pm_* of values
 ======  ===========  ======  ========  ======  ======  ========  =======  =========
 Corner  Case         stb PM  Model PM  Diff    stb GM  Model GM  stb UGF  Model UGF
 ======  ===========  ======  ========  ======  ======  ========  =======  =========
-tt      sleep_10u    92.8    93.3      +0.4    20.1    20.9      93       93
-tt      sleep_18u    94.8    95.2      +0.4    18.9    19.9      93       93
-tt      sleep_33u    95.9    96.4      +0.4    18.0    19.2      93       93
-tt      sleep_60u    96.6    97.0      +0.4    17.4    18.9      93       93
-tt      sleep_110u   96.9    97.4      +0.4    17.2    15.9      93       93
-tt      sleep_200u   97.1    97.6      +0.4    17.3    17.2      93       92
-tt      active_10u   74.1    76.9      +2.8    28.9    31.7      595      622
-tt      active_35u   81.8    85.0      +3.2    26.0    29.3      611      640
-tt      active_120u  86.6    90.1      +3.4    22.6    27.5      616      645
-tt      active_420u  88.7    92.3      +3.5    19.9    23.6      616      645
-tt      active_1m4   89.6    93.2      +3.6    18.2    20.1      616      644
-tt      active_5m    90.0    93.6      +3.6    17.7    20.8      615      643
-slow    sleep_10u    96.1    96.6      +0.4    18.3    21.0      60       60
-slow    sleep_18u    97.2    97.6      +0.4    17.2    17.2      60       60
-slow    sleep_33u    97.8    98.2      +0.4    16.6    16.7      60       60
-slow    sleep_60u    98.1    98.5      +0.4    16.3    16.9      60       60
+tt      sleep_10u    92.8    93.3      +0.4    20.1    20.4      93       93
+tt      sleep_18u    94.8    95.2      +0.4    18.9    18.8      93       93
+tt      sleep_33u    95.9    96.4      +0.4    18.0    17.3      93       93
+tt      sleep_60u    96.6    97.0      +0.4    17.4    16.1      93       93
+tt      sleep_110u   96.9    97.4      +0.4    17.2    15.5      93       93
+tt      sleep_200u   97.1    97.6      +0.4    17.3    15.5      93       92
+tt      active_10u   74.1    76.9      +2.8    28.9    31.3      595      622
+tt      active_35u   81.8    85.0      +3.2    26.0    28.8      611      640
+tt      active_120u  86.6    90.1      +3.4    22.6    25.4      616      645
+tt      active_420u  88.7    92.3      +3.5    19.9    22.4      616      645
+tt      active_1m4   89.6    93.2      +3.6    18.2    19.9      616      644
+tt      active_5m    90.0    93.6      +3.6    17.7    18.7      615      643
+slow    sleep_10u    96.1    96.6      +0.4    18.3    18.4      60       60
+slow    sleep_18u    97.2    97.6      +0.4    17.2    16.8      60       60
+slow    sleep_33u    97.8    98.2      +0.4    16.6    15.6      60       60
+slow    sleep_60u    98.1    98.5      +0.4    16.3    14.9      60       60
 slow    sleep_110u   98.3    failed    failed  16.5    failed    60       failed
-slow    sleep_200u   98.4    98.8      +0.4    16.9    16.0      60       60
-slow    active_10u   79.9    82.4      +2.6    28.3    31.3      402      419
-slow    active_35u   86.1    88.9      +2.9    24.7    27.7      408      426
-slow    active_120u  89.1    92.2      +3.0    21.2    25.6      409      427
-slow    active_420u  90.4    93.5      +3.1    18.6    21.6      409      427
-slow    active_1m4   90.9    94.0      +3.1    17.4    21.7      408      425
-slow    active_5m    91.1    94.2      +3.1    18.6    20.1      403      419
-fast    sleep_10u    86.6    87.0      +0.5    22.1    23.0      155      155
-fast    sleep_18u    90.6    91.0      +0.5    20.8    22.0      156      155
-fast    sleep_33u    92.9    93.4      +0.5    19.7    21.1      155      155
-fast    sleep_60u    94.3    94.7      +0.4    18.9    20.6      155      155
-fast    sleep_110u   95.0    95.5      +0.4    18.3    17.3      155      155
-fast    sleep_200u   95.5    95.9      +0.4    18.1    18.0      155      155
-fast    active_10u   67.9    70.8      +2.9    29.2    31.2      892      933
-fast    active_35u   75.5    78.8      +3.3    27.1    30.3      934      982
-fast    active_120u  82.5    86.2      +3.7    24.2    27.0      956      1006
-fast    active_420u  86.1    90.0      +3.9    21.5    25.6      960      1010
-fast    active_1m4   87.6    91.7      +4.0    19.7    22.3      960      1009
-fast    active_5m    88.4    92.4      +4.1    18.8    19.5      959      1006
+slow    sleep_200u   98.4    98.8      +0.4    16.9    15.0      60       60
+slow    active_10u   79.9    82.4      +2.6    28.3    30.8      402      419
+slow    active_35u   86.1    88.9      +2.9    24.7    27.6      408      426
+slow    active_120u  89.1    92.2      +3.0    21.2    24.1      409      427
+slow    active_420u  90.4    93.5      +3.1    18.6    21.1      409      427
+slow    active_1m4   90.9    94.0      +3.1    17.4    19.3      408      425
+slow    active_5m    91.1    94.2      +3.1    18.6    19.7      403      419
+fast    sleep_10u    86.6    87.0      +0.5    22.1    22.5      155      155
+fast    sleep_18u    90.6    91.0      +0.5    20.8    21.0      156      155
+fast    sleep_33u    92.9    93.4      +0.5    19.7    19.4      155      155
+fast    sleep_60u    94.3    94.7      +0.4    18.9    18.0      155      155
+fast    sleep_110u   95.0    95.5      +0.4    18.3    17.0      155      155
+fast    sleep_200u   95.5    95.9      +0.4    18.1    16.6      155      155
+fast    active_10u   67.9    70.8      +2.9    29.2    30.8      892      933
+fast    active_35u   75.5    78.8      +3.3    27.1    29.1      934      982
+fast    active_120u  82.5    86.2      +3.7    24.2    26.3      956      1006
+fast    active_420u  86.1    90.0      +3.9    21.5    23.4      960      1010
+fast    active_1m4   87.6    91.7      +4.0    19.7    20.9      960      1009
+fast    active_5m    88.4    92.4      +4.1    18.8    19.2      959      1006
 ======  ===========  ======  ========  ======  ======  ========  =======  =========
 
 At these loads the model's phase margin is 0.4 to 0.5 deg above the bench's in sleep and 2.6 to
 4.1 deg above it in active. The model's UGF is within 1 kHz of the bench's in sleep and 16 to
-50 kHz (4.0 to 5.2 %) above it in active. Its gain margin differs from the bench's by -1.3 to
-+2.7 dB in sleep and by +0.7 to +4.9 dB in active.
+50 kHz (4.0 to 5.2 %) above it in active. Its gain margin differs from the bench's by -1.9 to
++0.4 dB in sleep, where the difference falls as the load rises, and by +0.4 to +2.9 dB in active.
 
 The lowest margins of each corner and mode are given below. The model's are taken over its 16
 loads and the bench's over its six (rows pm_lowest_MODE and gm_lowest_MODE).
@@ -553,20 +532,22 @@ loads and the bench's over its six (rows pm_lowest_MODE and gm_lowest_MODE).
 ======  ======  =============  =============  ===============  ======
 Corner  Mode    Model PM       stb PM         Model GM         stb GM
 ======  ======  =============  =============  ===============  ======
-tt      sleep   93.3 at 10 uA  92.8 at 10 uA  15.5 at 164 uA   17.2
-tt      active  76.9 at 10 uA  74.1 at 10 uA  20.1 at 1.44 mA  17.7
-slow    sleep   96.6 at 10 uA  96.1 at 10 uA  14.7 at 73.7 uA  16.3
-slow    active  82.4 at 10 uA  79.9 at 10 uA  19.1 at 3.3 mA   17.4
-fast    sleep   87.0 at 10 uA  86.6 at 10 uA  16.6 at 164 uA   18.1
-fast    active  70.8 at 10 uA  67.9 at 10 uA  19.5 at 5 mA     18.8
+tt      sleep   93.3 at 10 uA  92.8 at 10 uA  15.3 at 164 uA   17.2
+tt      active  76.9 at 10 uA  74.1 at 10 uA  18.7 at 5 mA     17.7
+slow    sleep   96.6 at 10 uA  96.1 at 10 uA  14.6 at 110 uA   16.3
+slow    active  82.4 at 10 uA  79.9 at 10 uA  18.9 at 2.18 mA  17.4
+fast    sleep   87.0 at 10 uA  86.6 at 10 uA  16.5 at 164 uA   18.1
+fast    active  70.8 at 10 uA  67.9 at 10 uA  19.2 at 5 mA     18.8
 ======  ======  =============  =============  ===============  ======
 
 Both give the lowest phase margin at 10 uA in each mode. The lowest is 70.8 deg in the model and
-67.9 deg in the stb bench, both at fast in active.
+67.9 deg in the stb bench, both at fast in active. The lowest gain margin is 14.6 dB in the model
+and 16.3 dB in the stb bench, both at slow in sleep.
 
 One of the 123 fits failed, so the target ended with a non-zero exit code. At slow in sleep at
-110 uA the servo of the amplifier_ac deck settled with the output current at -0.64 uA in place of
-110.6 uA, and that load has no model figure at slow.
+110.0 uA (the stb case sleep_110u) the servo of the amplifier_ac deck settled with the output
+current at -0.64 uA in place of 110.6 uA, and that case has no model figure. The log-spaced load
+of 109.9 uA, 0.14 uA lighter, fitted at slow with 98.7 deg and 14.6 dB.
 
 =================  =====================================================================================
 Point              Failure
@@ -574,14 +555,19 @@ Point              Failure
 slow sleep 110 uA  FitError: sleep_16: the servo left the output current at -6.42e-07 A, not 0.0001106 A
 =================  =====================================================================================
 
+With the model code of commit 06cdfae the gain margin was read at the first grid frequency past
+-180 deg, so it stepped by up to 3.3 dB from one load to the next. The interpolation of commit
+1aac5d6 lowers the lowest model gain margins by 0.1 to 1.4 dB and leaves the phase margins, UGF
+and p2/UGF unchanged, and the same case failed with the same message at both commits.
+
 8. Model supply rejection
 =========================
 
 This record sets the model's supply rejection against the psrr bench, in active mode at 5 mA.
 Its figures come from the model fitted to the extracted netlist of alrivo_ea with the schematics of
 the other cells. ``make model-psrr`` made them from build/signoff/alrivo/spec, the sign-off run at
-commit a29a002 for the transistor figures, with the model code of commit 06cdfae. The target made
-18 ngspice runs, at most three at a time, in 24 s.
+commit 1aac5d6 for the transistor figures, with the model code of the same commit. The target made
+18 ngspice runs, at most three at a time, in 23 s.
 
 The model's rejection comes from the AC run of the amplifier_ac deck with VIN driven and FB and
 VOUT held, closed through the fitted loop, on the deck's grid from 10 Hz to 100 MHz. The psrr
@@ -613,7 +599,8 @@ fast    20.22       20.23  +0.01
 
 At 100 kHz the model gives 0.01 to 0.08 dB more rejection than the psrr bench at the three
 corners. At tt it lies within 0.1 dB of the bench's curve from 10 Hz to 100 kHz, and 0.4 and
-0.3 dB above it at 1 and 10 MHz. Every fit of this record ran.
+0.3 dB above it at 1 and 10 MHz. Every fit of this record ran, and every figure is the same as
+with the model code of commit 06cdfae.
 
 9. Not run
 ==========
