@@ -120,7 +120,7 @@ thresholds of EN and MODE have not been characterised.
 A Python model of the static errors and the loop is fitted at each corner by the model bench of
 every sign-off run, from block runs of the same netlists as the tables (Alrivo loop design, section
 5). Its rows in section 5 are labelled model. It reproduces the closed-loop output over each mode's
-load range within 3 uV at every corner, and its phase margins lie 0.4 to 4.0 degrees above those of
+load range within 3 uV at every corner, and its phase margins lie 0.4 to 4.1 degrees above those of
 the stb bench. Outside CI, ``make model-records`` runs it over the whole VIN, temperature, load and
 mode grid with a longer mismatch run, over load in fine steps and over frequency (Alrivo records,
 sections 6 to 8). Over the 27 points of that grid, with a sigma of 3.5 to 3.7 mV from 30 seeds per

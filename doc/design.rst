@@ -153,7 +153,7 @@ fast    active 10u  48.4      5.86         9882      933.5      2683      2.87  
 fast    active 5m   48.5      5.92         9802      1006.0     28006     27.84   92.4      88.4    38.0
 ======  ==========  ========  ===========  ========  =========  ========  ======  ========  ======  =======
 
-The model's phase margins lie 0.4 to 4.0 degrees above those of the transistors, the largest gap
+The model's phase margins lie 0.4 to 4.1 degrees above those of the transistors, the largest gap
 at full load in active, because the model leaves out the pole of the FB node with the pair's gate
 and the mirror's zero. A0 here is Gm1 / G1 with the assist's devices on GATE, so it lies below the
 drawn core's own gain row (ea_gain, alrivo_ea alone), most in active, where the keep-alive sink

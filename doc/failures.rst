@@ -260,7 +260,7 @@ Y1 = Gm1(s) / H(s) was fitted as G1 + s C1 up to 1 MHz by unweighted least squar
 points set the fit, so G1 came out 17 % low when a device on GATE added a pole of its own, and in
 active at 5 mA the admittance has a feature near 1.3 MHz (about 10 % of \|Y1\|) from the assist's
 devices on GATE. The fit is now weighted by 1 / \|Y1\| and taken up to the expected UGF, where the
-model's phase margins lie 0.4 to 4.0 degrees above those of the stb bench at every corner
+model's phase margins lie 0.4 to 4.1 degrees above those of the stb bench at every corner
 (sign-off run at commit a29a002).
 
 24. First choices of the model's planted fault

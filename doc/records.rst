@@ -1,6 +1,6 @@
-==============================
-Alrivo crossings and mismatch
-==============================
+==============
+Alrivo records
+==============
 
 Alrivo is the capacitor-less 1.2 V regulator of this project. CI signs it off at three locked
 corners: tt (tt, 2.5 V, 27 C, typical passives), slow (ss, 1.6 V, -20 C, wcs) and fast (ff, 3.3 V,

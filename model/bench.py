@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import decks
-from .fit import (FitError, check_one_pole, fit_conductance_and_capacitance, fit_one_pole, largest_group, fit_pole_over_floor, fit_transfer, highest,
-                  largest_difference, lowest)
+from .fit import (FitError, check_one_pole, fit_conductance_and_capacitance, fit_one_pole, fit_pole_over_floor,
+                  fit_transfer, highest, largest_difference, largest_group, lowest)
 from .rawfile import RawFileError, read_raw
 from .regulator import VREF, Amplifier, LoopPoint, PassDevice, margins, solve_output
 from .runner import SimulationError, mismatch_header, run, write_spiceinit

@@ -109,7 +109,7 @@ corner. The last two are project rows, listed in `signoff/pending` after their r
 (Alrivo design failures, sections 11 and 12).
 
 The model agrees with the closed-loop DC sweep of the transistors within microvolts, because it
-is fitted from the same devices at the same corner; its phase margins lie 0.4 to 4.0 degrees above
+is fitted from the same devices at the same corner; its phase margins lie 0.4 to 4.1 degrees above
 those of the stb bench, and its supply rejection at 100 kHz matches the psrr bench within
 0.1 dB (Alrivo loop design, section 5). Records of the model over the whole VIN, temperature,
 load and mode grid, over load in fine steps and over frequency are in doc/records.rst.
@@ -170,7 +170,7 @@ The commands below cover normal work. The test command is `make check`.
 | `make layout-png`   | redraws doc/alrivo_ea_layout.png from the GDS                                         |
 | `make curves`       | draws the typical curves of the datasheet from the run that `make check` leaves       |
 | `make datasheet`    | writes doc/datasheet_tables.rst from the same run                                     |
-| `make model-records`| the model over the VIN, temperature, load and mode grid, the margins over load and the supply rejection over frequency, outside CI (doc/records.rst) |
+| `make model-records` | the model over the VIN, temperature, load and mode grid, over load and over frequency, outside CI (doc/records.rst) |
 
 `make check` first runs the model's pytest cases (model/test_*.py), then signs off. CI runs
 `.ci/run`, which installs the Python packages, checks for the tools and then runs `make check`.
