@@ -15,14 +15,13 @@ from . import decks
 from .fit import (FitError, check_one_pole, fit_conductance_and_capacitance, fit_one_pole, fit_pole_over_floor,
                   fit_transfer, highest, largest_difference, largest_group, lowest)
 from .rawfile import RawFileError, read_raw
-from .regulator import VREF, Amplifier, LoopPoint, PassDevice, margins, solve_output
+from .regulator import VREF, Amplifier, LoopPoint, PassDevice, gate_for_current, margins, solve_output
 from .runner import SimulationError, mismatch_header, run, write_spiceinit
 
 ROOT      = Path(__file__).resolve().parent.parent
 TOP       = ROOT / "netlist" / "alrivo_ldo.spice"
 VOUT      = decks.VOUT_HELD
 LINE_STEP = 0.1
-FREQ      = np.logspace(1, 8, 71)
 SAMPLES   = 8
 
 # Each mode's load range as the dc bench sweeps it, and the small-signal cases.
@@ -80,14 +79,13 @@ def fit_amplifier(folder, header, netlist, mode, pass_device, beta, divider_cond
     over that range gives the fit.
     """
     run(folder, f"search_{mode}", decks.amplifier_dc(header, netlist, mode, SEARCH_SWEEP, LINE_STEP, "search"))
-    search = read_raw(folder / f"search_dc_{mode}.raw", ["i(vbl)"])
+    search = read_raw(folder / f"search_dc_{mode}.raw", ["v(gate)", "i(vbl)"])
     bleeder = abs(float(np.median(search["i(vbl)"])))
+    gate = search["v(gate)"]
 
     start, stop, _ = MODES[mode]["sweep"]
     gates = [pass_device_gate(pass_device, start * 0.5 + VOUT * divider_conductance + bleeder),
              pass_device_gate(pass_device, stop * 1.2 + VOUT * divider_conductance + bleeder)]
-    search = read_raw(folder / f"search_dc_{mode}.raw", ["v(gate)"])
-    gate = search["v(gate)"]
 
     # the window stops short of the amplifier's lowest GATE, where the pass device is in dropout
     low, high = max(min(gates) - 0.05, gate.min() + 0.03), max(gates) + 0.05
@@ -125,7 +123,6 @@ def fit_amplifier(folder, header, netlist, mode, pass_device, beta, divider_cond
 
 
 def pass_device_gate(pass_device, wanted):
-    from .regulator import gate_for_current
     return gate_for_current(wanted, VOUT, pass_device.vin0, pass_device)
 
 
@@ -231,21 +228,20 @@ def main():
     figure("beta", beta)
     figure("cout_pf", cout * 1e12)
 
-    errors, statics, extremes = {}, {}, []
+    statics, extremes = {}, []
     for mode, setting in MODES.items():
         amplifier, bleeder, bias, residual = fit_amplifier(folder, header, netlist, mode, pass_device, beta,
                                                            divider_conductance)
         statics[mode] = (amplifier, bleeder, pass_device)
-        loads, vout_sim, gate_sim = closed_loop(folder, header, netlist, mode)
+        loads, vout_sim, _ = closed_loop(folder, header, netlist, mode)
         vout_model = np.array([solve_output(load, beta, divider_conductance, bleeder, amplifier, pass_device)[0]
                                for load in loads])
         index, difference = largest_difference(vout_model, vout_sim)
-        errors[mode] = abs(difference)
         extremes += [vout_model.min(), vout_model.max()]
         line = (solve_output(loads[-1], beta, divider_conductance, bleeder, amplifier, pass_device, LINE_STEP)[0]
                 - vout_model[-1]) / LINE_STEP
 
-        figure(f"dc_error_mv", 1e3 * abs(difference))
+        figure("dc_error_mv", 1e3 * abs(difference))
         figure(f"dc_error_{mode}_mv", 1e3 * abs(difference))
         figure(f"offset_{mode}_mv", 1e3 * amplifier.offset)
         figure(f"transfer_gain_{mode}_db", 20 * math.log10(amplifier.gain))
@@ -280,7 +276,7 @@ def main():
             figure(f"ugf_formula_{case}_khz", point.ugf_formula() / 1e3)
             figure(f"gm_pass_{case}_ms", point.gm_pass * 1e3)
             rejection = np.abs(point.supply_rejection())
-            figure(f"psrr_{case}_100k_db", 20 * math.log10(np.interp(5.0, np.log10(freq_of(point)), rejection)))
+            figure(f"psrr_{case}_100k_db", 20 * math.log10(np.interp(5.0, np.log10(point.freq), rejection)))
         figure(f"pm_{mode}_deg", lowest(pm)[1])
         figure(f"p2_ugf_{mode}", lowest(p2_ratio)[1])
         figure(f"ugf_{mode}_khz", highest(ugf)[1] / 1e3)
@@ -295,14 +291,10 @@ def main():
         gate = solve_output(load, beta, divider_conductance, bleeder, amplifier, pass_device)[1]
         target = load + VOUT * divider_conductance
         spread[mode], _ = offset_spread(folder, header, netlist, mode, target, amplifier.input_error(gate))
-        figure(f"offset_sigma_mv", 1e3 * spread[mode])
+        figure("offset_sigma_mv", 1e3 * spread[mode])
     sigma = highest(spread)[1]
     figure("vout_low_3s", min(extremes) - 3 * sigma)
     figure("vout_high_3s", max(extremes) + 3 * sigma)
-
-
-def freq_of(point):
-    return point.freq
 
 
 if __name__ == "__main__":
