@@ -121,12 +121,13 @@ A Python model of the static errors and the loop is fitted at each corner by the
 every sign-off run, from block runs of the same netlists as the tables (Alrivo loop design, section
 5). Its rows in section 5 are labelled model. It reproduces the closed-loop output over each mode's
 load range within 3 uV at every corner, and its phase margins lie 0.4 to 4.1 degrees above those of
-the stb bench. Outside CI, ``make model-records`` runs it over the whole VIN, temperature, load and
-mode grid with a longer mismatch run, over load in fine steps and over frequency (Alrivo records,
-sections 6 to 8). Over the 27 points of that grid, with a sigma of 3.5 to 3.7 mV from 30 seeds per
-mode, the model predicts an untrimmed yield in 1.17 to 1.23 V that rounds to 100.0000 %, the largest
-loss being 1.3e-4 ppm at fast, 3.3 V and 85 C (model, make model-records at commit 1aac5d6 on the
-sign-off run at the same commit).
+the stb bench on the schematic with the extracted alrivo_ea (model and schematic, sign-off run at
+commit 1aac5d6). Outside CI, ``make model-records`` runs it over the whole VIN, temperature, load
+and mode grid with a longer mismatch run, over load in fine steps and over frequency (Alrivo
+records, sections 6 to 8). Over the 27 points of that grid, with a sigma of 3.5 to 3.7 mV from 30
+seeds per mode, the model predicts an untrimmed yield in 1.17 to 1.23 V that rounds to 100.0000 %,
+the largest loss being 1.3e-4 ppm at fast, 3.3 V and 85 C (model, make model-records at commit
+1aac5d6 on the sign-off run at the same commit).
 
 7. Typical curves
 ==================

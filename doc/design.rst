@@ -96,7 +96,8 @@ every case but active at 10 uA, where fp2 and f0 lie close together and the simu
 =====================
 
 The first stage is not sized to place the non-dominant pole at 2.2 times the UGF. The lowest ratio
-is 2.75, in active at 10 uA at the fast corner (68.3 deg). Moving it down to 2.2 means a UGF about
+is 2.75, in active at 10 uA at the fast corner (68.3 deg; schematic with the extracted alrivo_ea,
+make design-table at commit 2005a3d). Moving it down to 2.2 means a UGF about
 1.25 times higher there, from a larger Gm1 or a smaller Cc. Both push the UGF toward the split-node
 pair at f0 while fz stays where it is: with Cc halved, the highest loop gain above 3 x UGF rose to
 -4.6 dB in sleep and the phase margin at fast and 10 uA fell to 45 deg (Alrivo design failures,
@@ -132,8 +133,9 @@ with VOUT held, Yc = s (Cgd + eta Cc / (1 + s / wz)) carries Cc's current throug
 GATE, y_m = gm_p - s Cgd is the pass device, and Y2 is the VOUT node with GATE held, the divider
 and the output capacitor. Supply rejection follows from the same nodes with VIN driven.
 
-The table below gives the fitted loop at each corner, from the sign-off run at commit 1aac5d6,
-with the phase margin of the stb bench (Tian injection on the transistors) in the same run. p2 is
+The table below gives the fitted loop at each corner (model, sign-off run at commit 1aac5d6),
+with the phase margin of the stb bench (Tian injection on the transistors, schematic with the
+extracted alrivo_ea) in the same run. p2 is
 taken as in section 3.
 
 ======  ==========  ========  ===========  ========  =========  ========  ======  ========  ======  =======
@@ -167,7 +169,7 @@ first stage is not sized down to 2.2.
 
 The static model and the closed-loop DC sweep of the whole regulator over each mode's load range
 agree within 3 uV at every corner (locked row model_dc, limit 5 mV). The table below gives the
-static errors from the same run: vd at the middle of each mode's gate range, the change of VOUT
+static errors from the same run (model, sign-off run at commit 1aac5d6): vd at the middle of each mode's gate range, the change of VOUT
 from the lightest to the heaviest load, the largest distance of VOUT from VREF / beta over both
 modes (project row model_static_error, 8 mV from the output-voltage budget), the spread of VOUT
 from the mismatch run, and the window of lowest VOUT less 3 sigma to highest plus 3 sigma
@@ -181,5 +183,7 @@ slow    0.0004         0.12           0.04            -0.58 mV         -5.61 mV 
 fast    0.0030         0.63           1.69            -1.19 mV         -7.68 mV          6.63 mV       4.73        1.1848 to 1.2208
 ======  =============  =============  ==============  ===============  ================  ============  ==========  ================
 
-The 8-seed sigma is a coarse estimate. The 300-sample transistor run at tt and 3.3 V spans
-1.1868 to 1.2128 V (Alrivo records), which the model's window contains.
+The 8-seed sigma is a coarse estimate. The 300-sample transistor run at tt spans 1.1868 to
+1.2128 V (schematic with the extracted alrivo_ea, make mismatch at commit 2005a3d, Alrivo
+records), which the model's window contains. With 30 seeds per mode the model gives a sigma of
+3.5 to 3.7 mV (model, make model-records at commit 1aac5d6, Alrivo records).

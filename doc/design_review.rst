@@ -344,7 +344,8 @@ Its findings and the runs that answer them are below.
 ===============================
 
 Three figures stay unmet after their recorded attempts and are printed as such by every sign-off
-run, with their best figures below (sign-off run at commit 1aac5d6). None of them is eased.
+run, with their best figures below (schematic with the extracted alrivo_ea, sign-off run at
+commit 1aac5d6, except where a best figure names its own run). None of them is eased.
 
 .. list-table::
    :header-rows: 1
@@ -356,23 +357,29 @@ run, with their best figures below (sign-off run at commit 1aac5d6). None of the
      - Attempts and reason
    * - line_transient (project row, 30 mV)
      - 243 mV at slow, sleep, 200 uA
-     - 220 mV (first cut)
+     - 220 mV (sign-off run of the first cut)
      - Three attempts (Alrivo design failures, section 11). The pass device's output
        conductance moves its current with VIN faster than the sleep loop, at a UGF of 60 kHz,
        can follow.
    * - brownout_active_overshoot (project row, 5 %)
      - 13.8 % at slow
-     - 6 % with a VIN-to-GATE capacitor that ruined the load steps
+     - 6 % with a VIN-to-GATE capacitor that ruined the load steps (brownout run at slow,
+       Alrivo design failures, section 12)
      - Five attempts (Alrivo design failures, section 12). GATE has to rise from near VSS
        while VIN returns in 1 us.
    * - psrr (stretch row of the specification, 30 dB)
      - 12.7 dB at slow
      - 20.2 dB at fast
      - Not pursued past the first cut: with a current-sink load the loop gain at 100 kHz is
-       only 3 to 7. The model gives 12.7 dB at slow too (Alrivo loop design, section 5).
+       only 3 to 7. The model gives 12.7 dB at slow too (model, same run; Alrivo loop design,
+       section 5).
 
 The work on the model, the typical curves and the datasheet read the runs closely and found the
-points below. None of them fails a row. They are recorded here, with what was done.
+points below. None of them fails a row. They are recorded here, with what was done. Their figures
+are at tt on the schematic with the extracted alrivo_ea, from the curve files of the start-up,
+psrr and stb benches and from the load-step log (single-bench runs at commit abc9498; the same
+benches of the sign-off run at commit 1aac5d6 drew the typical curves of the datasheet), unless a
+finding names the model.
 
 .. list-table::
    :header-rows: 1
@@ -404,8 +411,10 @@ points below. None of them fails a row. They are recorded here, with what was do
    * - R-21
      - The stb bench's gaindc figures are the loop gain at 10 Hz, the start of its sweep. In
        sleep the phase is already -73 deg there, so the DC loop gain is higher than printed.
-     - The model gives the DC loop gain (t0 figures of the model bench, 68 to 94 dB).
+     - The model gives the DC loop gain (model, t0 figures of the model bench, 68 to 94 dB in the
+       sign-off run at commit 1aac5d6).
    * - R-22
      - The sign-off values of line_transient do not name the mode of each value, so the mode
        of the worst value is read from the bench's print order.
-     - Recorded; the worst value (243 mV) is sleep at 200 uA in the bench's own log.
+     - Recorded; the worst value (243 mV) is sleep at 200 uA in the bench's own log (sign-off
+       run at commit 1aac5d6).

@@ -238,11 +238,13 @@ The input pair is now W/L = 12/4.5 instead of 9/4.5. The crossings at commit 200
 
 The first fit of the amplifier's transfer, a fourth-order polynomial of the input error in GATE
 over a fixed 24 mV input sweep in 0.1 mV steps, took six points in sleep, where the gain is 230,
-and missed the run by 54 uV in active at the fast corner. The fit now starts from a coarse sweep
+and missed the run by 54 uV in active at the fast corner (model, signoff sim of the model bench on
+the working copy before commit a29a002). The fit now starts from a coarse sweep
 of plus and minus 150 mV that finds the input range in which GATE covers the mode's loads, then
 sweeps that range in 1000 steps and fits a sixth-order polynomial on a scaled axis. The largest
-miss is then under 9 uV, and the model agrees with the closed-loop DC sweep within 0.01 mV at tt,
-slow and fast (sign-off run at commit a29a002).
+miss is then under 9 uV, and the model agrees with the closed-loop DC sweep of the transistors
+(schematic with the extracted alrivo_ea) within 0.01 mV at tt, slow and fast (sign-off run at
+commit a29a002).
 
 22. Servo of the small-signal runs at a false operating point
 =============================================================
@@ -250,8 +252,9 @@ slow and fast (sign-off run at commit a29a002).
 The small-signal runs hold VOUT with a source and set FB by a servo, an ideal source of
 1e5 V/A on the output current, open above 1 Hz through 1 GH. At the fast corner in active at
 10 uA, Newton's method found a solution with the pass device fully on and 13 mA in the held
-source. The servo is now bounded by a tanh to 30 mV about the input that the static fit predicts,
-and the operating point lands within 2 % of its target current at every corner.
+source (signoff sim of the model bench at fast on the working copy before commit a29a002). The servo is now bounded by a tanh to 30 mV about the input that the static fit predicts,
+and the operating point lands within 2 % of its target current at every corner, which the bench
+checks at each run.
 
 23. Gate admittance fitted over too wide a band
 ===============================================
@@ -259,18 +262,54 @@ and the operating point lands within 2 % of its target current at every corner.
 Y1 = Gm1(s) / H(s) was fitted as G1 + s C1 up to 1 MHz by unweighted least squares. The largest
 points set the fit, so G1 came out 17 % low when a device on GATE added a pole of its own, and in
 active at 5 mA the admittance has a feature near 1.3 MHz (about 10 % of \|Y1\|) from the assist's
-devices on GATE. The fit is now weighted by 1 / \|Y1\| and taken up to the expected UGF, where the
-model's phase margins lie 0.4 to 4.1 degrees above those of the stb bench at every corner
-(sign-off run at commit a29a002).
+devices on GATE (model, signoff sim of the model bench at tt on the working copy and on a copy with
+the planted fault, before commit a29a002). The fit is now weighted by 1 / \|Y1\| and taken up to the expected UGF, where the
+model's phase margins lie 0.4 to 4.1 degrees above those of the stb bench (schematic with the
+extracted alrivo_ea) at every corner (sign-off run at commit a29a002).
 
 24. First choices of the model's planted fault
 ==============================================
 
 The split mirror's output top half (M4T) drawn at the bottom half's length of 0.5 um left the
 amplifier bistable: GATE jumped from 1.36 to 2.48 V within a 5 uV input step at about -126 mV, so
-no transfer could be fitted and the model bench stopped without a figure. Both top halves at
+no transfer could be fitted and the model bench stopped without a figure (signoff sim of the model
+bench at tt on a patched copy with the layout rebuilt, extracted alrivo_ea). Both top halves at
 0.5 um cannot be drawn by the layout script, whose gate lines for the top row then miss the D1
 column. The planted fault is therefore the keep-alive sink on GATE drawn at 1 um against its 4 um
 twin on D1 (schematic cell alrivo_assist), which moves the active offset to 88 mV and the fitted
-gain into GATE from 39 to 27 dB at tt, and fails the model's static-error row (115 mV against
-8 mV).
+gain into GATE from 39 to 27 dB at tt, and fails the model's static-error row with 47, 115 and
+210 mV at slow, tt and fast against 8 mV (model, faults check of the sign-off run at commit
+1aac5d6).
+
+25. Model agreement taken for a unit slip
+=========================================
+
+The first full sign-off run with the model bench ended SIGNOFF FAIL on model_dc, although the
+model agreed with the transistors within 3 uV: signoff judged 0.003 mV against a 5 mV limit to be a
+figure printed without its unit's prefix (sign-off run at commit a29a002). The figure is in mV as
+its name says, so the model bench now lists dc_error_mv in as_printed; the limit is unchanged, and
+the next run met the row at every corner (sign-off run at commit 1aac5d6).
+
+26. Model records away from the corners' own conditions
+=======================================================
+
+The first grid record fitted 23 of its 27 points (model, make model-grid at commit 06cdfae on the
+sign-off run at commit a29a002). At tt and slow with 1.6 V and 85 C the fit window of the
+amplifier reached the amplifier's lowest GATE, where the pass device is in dropout, and the fit
+missed by 16 and 73 mV. At tt, 2.5 V and -20 C the coarse search's first point converged on
+another state, and its step to the second point was taken for a pass through the gate range. At
+slow, 2.5 V and -20 C one bad point of the sweep at VIN + 0.1 V stopped the line transfer, which
+had to be monotonic. The window now stops 30 mV above the lowest GATE, the search takes the
+longest run of points in the range, and the line transfer is fitted by the same polynomial as the
+main one. All 27 points fit (model, make model-records at commit 1aac5d6), and the model bench's
+figures at the three corners did not change.
+
+27. A servo point of the loop record
+====================================
+
+In the loop record, the operating point at slow, sleep and 110.6 uA (the stb bench's 110 uA
+case with the divider current) settles with -0.6 uA in the held output instead of 110.6 uA, both
+at commit 06cdfae and at commit 1aac5d6 (model, make model-loop), while the record's own point at
+109.9 uA fits with 98.7 deg. The bench checks the servo and stops with an error, so the record
+lists the point as failed and make model-records exits non-zero. This is open. The CI cases (10 and
+200 uA in sleep) are not affected at any corner.

@@ -108,11 +108,13 @@ output conductance faster than the sleep loop can correct it. When VIN returns f
 corner. The last two are project rows, listed in `signoff/pending` after their recorded attempts
 (Alrivo design failures, sections 11 and 12).
 
-The model agrees with the closed-loop DC sweep of the transistors within microvolts, because it
-is fitted from the same devices at the same corner; its phase margins lie 0.4 to 4.1 degrees above
-those of the stb bench, and its supply rejection at 100 kHz matches the psrr bench within
-0.1 dB (Alrivo loop design, section 5). Records of the model over the whole VIN, temperature,
-load and mode grid, over load in fine steps and over frequency are in doc/records.rst.
+The model agrees with the closed-loop DC sweep of the transistors within microvolts, because it is
+fitted from the same devices at the same corner; its phase margins lie 0.4 to 4.1 degrees above
+those of the stb bench, and its supply rejection at 100 kHz matches the psrr bench within 0.1 dB
+(model and schematic, same run; Alrivo loop design, section 5). Records of the model over the whole
+VIN, temperature, load and mode grid, over load in fine steps and over frequency are in
+doc/records.rst (model, `make model-records` at commit 1aac5d6 on the sign-off run at the same
+commit).
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the electrical
 characteristics per mode and the typical curves, each labelled with its source and run.
