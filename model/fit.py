@@ -6,6 +6,11 @@ import math
 import numpy as np
 from scipy.optimize import minimize_scalar
 
+from .regulator import compression_shape
+
+
+SCALE_RANGE = (0.02, 10.0)              # V, search of the compression's scale Vk
+
 
 class FitError(Exception):
     pass
@@ -66,6 +71,27 @@ def fit_conductance_and_capacitance(freq, admittance, tolerance=0.05):
     return conductance, capacitance
 
 
+def fit_capacitances(freq, current, voltages, tolerance=0.05):
+    """Capacitances C_k of i = j w (C_1 v_1 + C_2 v_2 + ...) by least squares; FitError if the sum
+    misses the current by more than the tolerance at any frequency."""
+    freq = np.asarray(freq, dtype=float)
+    current = np.asarray(current, dtype=complex)
+    omega = 2 * math.pi * freq
+    columns = np.column_stack([1j * omega * np.asarray(voltage, dtype=complex) for voltage in voltages])
+    if len(freq) < 2 * len(voltages):
+        raise FitError(f"a fit of {len(voltages)} capacitances needs at least {2 * len(voltages)} frequencies")
+    weight = 1 / np.abs(current)
+    weighted = columns * weight[:, None]
+    matrix = np.vstack([weighted.real, weighted.imag])
+    target = np.concatenate([(current * weight).real, (current * weight).imag])
+    capacitances, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    error = np.abs(columns @ capacitances - current) / np.abs(current)
+    if error.max() > tolerance:
+        raise FitError(f"capacitances {', '.join(f'{value:.4g}' for value in capacitances)} F miss the current by "
+                       f"{100 * error.max():.1f} % at {freq[int(np.argmax(error))]:.4g} Hz")
+    return tuple(float(value) for value in capacitances)
+
+
 # --------------------------------------------------------------------------------------------------
 # Pole over a floor
 # --------------------------------------------------------------------------------------------------
@@ -99,20 +125,56 @@ def fit_pole_over_floor(freq, response):
 # Static transfer
 # --------------------------------------------------------------------------------------------------
 
-def fit_transfer(gate, differential, gate_quiescent, order=6):
-    """Input error against gate voltage, vd = Vos + (VG - VGq) / A0 + higher orders.
+def fit_transfer(swing, differential, scale=None):
+    """Offset, gain and compression of vd = Vos + x / A0 + c2 x^2 + c3 6 Vk^3 E3(x / Vk) over the
+    gate's swing x, with E3 the exponential's terms beyond the second order.
 
-    Returns the polynomial coefficients in (VG - VGq), lowest order first, so that
-    coefficients[0] is the offset at VGq and 1 / coefficients[1] the small-signal gain there.
+    Near the quiescent gate this is a cubic. Vk sets how fast the third-order term grows toward
+    the top of the gate range, where M4B leaves saturation; without such an edge the fit takes the
+    largest Vk of its search and stays a cubic. Given a scale, Vk is held at it. Returns
+    (Vos, A0, (c2, c3, Vk), residual), the residual being the largest miss in volts. A transfer
+    that does not rise with the gate has no gain and is refused.
     """
-    gate = np.asarray(gate, dtype=float)
+    swing = np.asarray(swing, dtype=float)
     differential = np.asarray(differential, dtype=float)
-    if len(gate) <= order + 2:
-        raise FitError(f"the transfer has {len(gate)} points in the gate range, too few for order {order}")
-    # fitted on a scaled axis for conditioning, returned in volts
-    coefficients = np.polynomial.Polynomial.fit(gate - gate_quiescent, differential, order).convert().coef
-    residual = np.max(np.abs(np.polynomial.polynomial.polyval(gate - gate_quiescent, coefficients) - differential))
-    return coefficients, residual
+    if len(swing) < 8:
+        raise FitError(f"the transfer has {len(swing)} points in the gate range, too few for its five parameters")
+
+    def solve(scale):
+        columns = np.column_stack([np.ones_like(swing), swing, swing ** 2, compression_shape(swing, scale)])
+        coefficients, *_ = np.linalg.lstsq(columns, differential, rcond=None)
+        return coefficients, float(np.max(np.abs(columns @ coefficients - differential)))
+
+    if scale is None:
+        grid = np.linspace(math.log10(SCALE_RANGE[0]), math.log10(SCALE_RANGE[1]), 300)
+        index = int(np.argmin([solve(10 ** point)[1] for point in grid]))
+        bounds = (grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)])
+        scale = 10 ** minimize_scalar(lambda point: solve(10 ** point)[1], bounds=bounds, method="bounded").x
+    (offset, inverse_gain, c2, c3), residual = solve(scale)
+    if inverse_gain <= 0:
+        raise FitError(f"the transfer falls or is flat against the gate (dvd/dVG = {inverse_gain:.3g})")
+    return offset, 1 / inverse_gain, (c2, c3, scale), residual
+
+
+def drive_drift(drive, current, warm, cool, span):
+    """Change of the drive per kelvin that keeps each current, from sweeps span kelvin apart.
+
+    Below 1 pA, or where a current lies outside the other sweeps, the drift is left at zero.
+    """
+    drive = np.asarray(drive, dtype=float)
+    floor = math.log(1e-12)
+    base = np.log(np.maximum(np.abs(np.asarray(current, dtype=float)), 1e-15))
+    shifted = []
+    for wave in (warm, cool):
+        level = np.log(np.maximum(np.abs(np.asarray(wave, dtype=float)), 1e-15))
+        on = level > floor
+        if on.sum() < 2 or np.any(np.diff(level[on]) <= 0):
+            raise FitError("the pass current does not rise monotonically with its drive")
+        shifted.append(np.interp(base, level[on], drive[on], left=np.nan, right=np.nan))
+    valid = (base > floor) & np.isfinite(shifted[0]) & np.isfinite(shifted[1])
+    drift = np.zeros_like(drive)
+    drift[valid] = (shifted[0][valid] - shifted[1][valid]) / span
+    return drift
 
 
 # --------------------------------------------------------------------------------------------------

@@ -19,48 +19,63 @@ VREF = 1.0
 
 @dataclass
 class PassDevice:
-    """Pass current tabulated against GATE at VOUT0 and VIN0, with its output and line conductances."""
-    gate: np.ndarray
+    """Pass current tabulated against the gate drive u = VIN - VG at VOUT0, VIN0 and the fitted temperature.
+
+    GATE is referred to VIN because the amplifier's mirror is, so GATE follows VIN at constant drive.
+    The output conductance gds_p, the line conductance g_line (VIN at constant drive) and the
+    drive's temperature coefficient are tabulated on the same drive axis.
+    """
+    drive: np.ndarray
     current: np.ndarray
     gds: np.ndarray
     gline: np.ndarray
+    drive_drift: np.ndarray            # V/K, change of the drive that carries the same current
     vout0: float
     vin0: float
 
-    def current_at(self, gate, vout, vin):
-        """I_p = I_p0(VG) - gds_p (VOUT - VOUT0) + g_line (VIN - VIN0)."""
-        base = np.exp(np.interp(gate, self.gate, np.log(np.maximum(self.current, 1e-15))))
-        gds = np.interp(gate, self.gate, self.gds)
-        gline = np.interp(gate, self.gate, self.gline)
-        return base - gds * (vout - self.vout0) + gline * (vin - self.vin0)
+    def current_at(self, gate, vout, vin, temp_step=0.0):
+        """I_p = I_p0(u - du/dT dT) - gds_p (VOUT - VOUT0) + g_line (VIN - VIN0)."""
+        drive = vin - gate
+        shifted = drive - np.interp(drive, self.drive, self.drive_drift) * temp_step
+        base = np.exp(np.interp(shifted, self.drive, np.log(np.maximum(self.current, 1e-15))))
+        return (base - np.interp(drive, self.drive, self.gds) * (vout - self.vout0)
+                + np.interp(drive, self.drive, self.gline) * (vin - self.vin0))
 
     def gm_at(self, gate):
-        """gm_p = -dI_p / dVG."""
-        slope = -np.gradient(self.current, self.gate)
-        return np.interp(gate, self.gate, slope)
+        """gm_p = -dI_p / dVG at VIN0."""
+        return np.interp(self.vin0 - gate, self.drive, np.gradient(self.current, self.drive))
 
     def gds_at(self, gate):
-        return np.interp(gate, self.gate, self.gds)
+        return np.interp(self.vin0 - gate, self.drive, self.gds)
 
 
 @dataclass
 class Amplifier:
-    """Input error against gate voltage, vd = Vos + (VG - VGq) / A0 + higher orders."""
-    coefficients: np.ndarray
+    """Input error that holds GATE at its drive, with the gate's swing x = (VG - VIN) - (VGq - VIN0):
+
+        vd = Vos + x / A0 + c2 x^2 + c3 6 Vk^3 E3(x / Vk) + k_line (VIN - VIN0) + k_temp (T - T0)
+
+    where E3(u) = e^u - 1 - u - u^2 / 2, so the compression is c2 x^2 + c3 x^3 near VGq and its
+    third-order term grows over the scale Vk toward the top of the gate range.
+    """
+    offset: float                      # Vos at the quiescent gate VGq
+    gain: float                        # A0
+    compression: tuple                 # c2 (1/V), c3 (1/V^2), Vk (V)
     gate_quiescent: float
-    line: float = 0.0                  # change of vd per volt of VIN at constant GATE
+    line: float = 0.0                  # k_line, change of vd per volt of VIN at constant drive
+    drift: float = 0.0                 # k_temp, change of vd per kelvin at constant drive
 
-    @property
-    def offset(self):
-        return self.coefficients[0]
+    def input_error(self, gate, vin_step=0.0, temp_step=0.0):
+        swing = gate - vin_step - self.gate_quiescent
+        c2, c3, scale = self.compression
+        return (self.offset + swing / self.gain + c2 * swing ** 2 + c3 * compression_shape(swing, scale)
+                + self.line * vin_step + self.drift * temp_step)
 
-    @property
-    def gain(self):
-        return 1 / self.coefficients[1]
 
-    def input_error(self, gate, vin_step=0.0):
-        return (np.polynomial.polynomial.polyval(gate - self.gate_quiescent, self.coefficients)
-                + self.line * vin_step)
+def compression_shape(swing, scale):
+    """6 Vk^3 E3(x / Vk), which is x^3 near x = 0 and for a large Vk."""
+    ratio = np.asarray(swing, dtype=float) / scale
+    return 6 * scale ** 3 * (np.expm1(ratio) - ratio - ratio ** 2 / 2)
 
 
 def output_voltage(beta, input_error, vref=VREF):
@@ -73,27 +88,31 @@ def output_current(load, vout, divider_conductance, bleeder):
     return load + vout * divider_conductance + bleeder
 
 
-def solve_output(load, beta, divider_conductance, bleeder, amplifier, pass_device, vin_step=0.0):
-    """VOUT at one load: the gate voltage that carries the current, then the input error it needs."""
+def solve_output(load, beta, divider_conductance, bleeder, amplifier, pass_device, vin_step=0.0, temp_step=0.0):
+    """VOUT and VG at one load, at VIN0 + vin_step and the fitted temperature plus temp_step.
+
+    Each pass takes the gate voltage that carries the current at the last VOUT, then the VOUT that
+    its input error gives, so an error in VOUT shrinks by (gds_p + G_div) / (gm_p A0 beta) a pass.
+    """
     vin = pass_device.vin0 + vin_step
     vout = VREF / beta
     for _ in range(6):
         wanted = output_current(load, vout, divider_conductance, bleeder)
-        gate = gate_for_current(wanted, vout, vin, pass_device)
-        vout = output_voltage(beta, amplifier.input_error(gate, vin_step))
+        gate = gate_for_current(wanted, vout, vin, pass_device, temp_step)
+        vout = output_voltage(beta, amplifier.input_error(gate, vin_step, temp_step))
     return vout, gate
 
 
-def gate_for_current(wanted, vout, vin, pass_device):
-    """Bisection on the monotonic pass characteristic."""
-    low, high = pass_device.gate[0], pass_device.gate[-1]
+def gate_for_current(wanted, vout, vin, pass_device, temp_step=0.0):
+    """Bisection over the drive, on which the pass current rises monotonically."""
+    low, high = pass_device.drive[0], pass_device.drive[-1]
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if pass_device.current_at(middle, vout, vin) > wanted:
+        if pass_device.current_at(vin - middle, vout, vin, temp_step) < wanted:
             low = middle
         else:
             high = middle
-    return 0.5 * (low + high)
+    return vin - 0.5 * (low + high)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -103,7 +122,7 @@ def gate_for_current(wanted, vout, vin, pass_device):
 @dataclass
 class LoopPoint:
     """Small-signal parameters at one operating point, from the amplifier's four AC runs, the pass
-    device, the divider and the output capacitor."""
+    device, the divider's two AC runs and the output capacitor."""
     gm1: float                         # Gm1, pair with degeneration
     mirror_pole: float                 # Hz, pole of Gm1 through the mirror
     g1: float                          # conductance on GATE with VOUT at AC ground
@@ -115,7 +134,9 @@ class LoopPoint:
     beta: float
     freq: np.ndarray = field(repr=False)
     output_admittance: np.ndarray = field(repr=False)   # VOUT node with GATE at AC ground
-    divider_ratio: np.ndarray = field(repr=False)
+    divider_ratio: np.ndarray = field(repr=False)                   # vFB / vOUT, FB unloaded
+    feedback_admittance: np.ndarray = field(default=None, repr=False)  # FB node with VOUT at AC ground
+    input_capacitance: float = 0.0     # C_in, the pair's gate as seen at FB
     gate_from_vin: np.ndarray = field(default=None, repr=False)     # vG / vIN, FB and VOUT held
     output_from_vin: np.ndarray = field(default=None, repr=False)   # current into VOUT / vIN, same
 
@@ -132,6 +153,17 @@ class LoopPoint:
         s = 2j * math.pi * freq
         return s * (self.cgd + self.eta_cc / (1 + 1j * freq / self.split_zero))
 
+    def feedback(self, freq):
+        """beta(s) = (G_t + s C_ff) / (G_t + G_b + s (C_ff + C_fb + C_in)).
+
+        The divider's own run gives the unloaded ratio and the FB node's admittance Y_fb, so the
+        pair's gate loads it as beta(s) = ratio(s) Y_fb / (Y_fb + s C_in).
+        """
+        if self.feedback_admittance is None:
+            return self.divider_ratio
+        load = 2j * math.pi * freq * self.input_capacitance
+        return self.divider_ratio * self.feedback_admittance / (self.feedback_admittance + load)
+
     def pass_admittance(self, freq):
         """y_m(s) = gm_p - s Cgd."""
         return self.gm_pass - 2j * math.pi * freq * self.cgd
@@ -140,7 +172,7 @@ class LoopPoint:
         """T(s) = beta(s) Gm1(s) y_m(s) / (Y1(s) Y2(s) + Yc(s) y_m(s)) on the runs' frequencies."""
         freq = self.freq
         pass_admittance = self.pass_admittance(freq)
-        return (self.divider_ratio * self.gm1_at(freq) * pass_admittance
+        return (self.feedback(freq) * self.gm1_at(freq) * pass_admittance
                 / (self.gate_admittance(freq) * self.output_admittance
                    + self.compensation_admittance(freq) * pass_admittance))
 
@@ -159,7 +191,7 @@ class LoopPoint:
         pass_admittance = self.pass_admittance(freq)
         drive_gate = y1 * self.gate_from_vin
         drive_out = self.output_from_vin + pass_admittance * self.gate_from_vin
-        feedback = self.divider_ratio * self.gm1_at(freq) + self.compensation_admittance(freq)
+        feedback = self.feedback(freq) * self.gm1_at(freq) + self.compensation_admittance(freq)
         determinant = y1 * self.output_admittance + feedback * pass_admittance
         vout = (y1 * drive_out - pass_admittance * drive_gate) / determinant
         return 1 / vout

@@ -6,9 +6,10 @@ import math
 import numpy as np
 import pytest
 
-from model.fit import (FitError, check_one_pole, fit_conductance_and_capacitance, fit_one_pole,
-                       fit_pole_over_floor, fit_transfer, highest, largest_difference, largest_group, lowest,
-                       one_pole)
+from model.fit import (SCALE_RANGE, FitError, check_one_pole, drive_drift, fit_capacitances,
+                       fit_conductance_and_capacitance, fit_one_pole, fit_pole_over_floor, fit_transfer, highest,
+                       largest_difference, largest_group, lowest, one_pole)
+from model.regulator import compression_shape
 
 FREQ  = np.logspace(1, 7, 121)
 GAIN  = 224.0
@@ -98,19 +99,81 @@ def test_admittance_with_a_swapped_sign_is_caught():
 # Static transfer
 # --------------------------------------------------------------------------------------------------
 
-def test_transfer_returns_offset_and_gain():
-    gate = np.linspace(1.5, 2.1, 400)
-    quiescent = 1.8
-    differential = 0.6e-3 + (gate - quiescent) / 90 + 2e-3 * (gate - quiescent) ** 2
-    coefficients, residual = fit_transfer(gate, differential, quiescent)
-    assert abs(coefficients[0] - 0.6e-3) < 1e-7
-    assert abs(1 / coefficients[1] / 90 - 1) < 0.01
+SWING = np.linspace(-0.26, 0.26, 400)
+
+
+def test_transfer_returns_offset_gain_and_compression():
+    differential = 0.6e-3 + SWING / 90 + 2e-3 * SWING ** 2 + 4e-3 * compression_shape(SWING, 0.08)
+    offset, gain, (c2, c3, scale), residual = fit_transfer(SWING, differential)
+    assert offset == pytest.approx(0.6e-3, abs=1e-7)
+    assert gain == pytest.approx(90, rel=0.01)
+    assert c2 == pytest.approx(2e-3, rel=0.02)
+    assert c3 == pytest.approx(4e-3, rel=0.02)
+    assert scale == pytest.approx(0.08, rel=0.02)
     assert residual < 1e-7
+
+
+def test_transfer_without_an_edge_stays_a_cubic():
+    differential = -0.1e-3 + SWING / 230 - 6e-4 * SWING ** 2 + 1e-3 * SWING ** 3
+    offset, gain, (c2, c3, scale), residual = fit_transfer(SWING, differential)
+    assert gain == pytest.approx(230, rel=0.01)
+    assert c3 == pytest.approx(1e-3, rel=0.05)
+    assert scale > SCALE_RANGE[1] / 2
+    assert residual < 1e-6
+
+
+def test_transfer_held_at_a_scale_returns_the_offset_of_a_shifted_run():
+    differential = 0.6e-3 + 2e-4 + SWING / 90 + 4e-3 * compression_shape(SWING, 0.08)
+    offset, _, (_, _, scale), _ = fit_transfer(SWING, differential, 0.08)
+    assert offset == pytest.approx(0.8e-3, abs=1e-7)
+    assert scale == 0.08
+
+
+def test_falling_transfer_is_refused():
+    with pytest.raises(FitError):
+        fit_transfer(SWING, 0.6e-3 - SWING / 90)
 
 
 def test_transfer_with_too_few_points_is_refused():
     with pytest.raises(FitError):
-        fit_transfer([1.8, 1.9, 2.0], [0.0, 1e-3, 2e-3], 1.9)
+        fit_transfer([-0.1, 0.0, 0.1], [0.0, 1e-3, 2e-3])
+
+
+# --------------------------------------------------------------------------------------------------
+# Pass device and the pair's gate
+# --------------------------------------------------------------------------------------------------
+
+def test_drive_drift_is_recovered_from_two_temperatures():
+    drive = np.linspace(0.0, 2.5, 1251)
+    current = 1e-15 + 1e-7 * np.exp((drive - 0.5) / 0.045)
+    warm = 1e-15 + 1e-7 * np.exp((drive - 0.5 + 10 * 1.5e-3) / 0.045)
+    cool = 1e-15 + 1e-7 * np.exp((drive - 0.5 - 10 * 1.5e-3) / 0.045)
+    drift = drive_drift(drive, current, warm, cool, 20)
+    on = (current > 1e-9) & (current < 1e-2)
+    assert np.allclose(drift[on], -1.5e-3, rtol=1e-3)
+    assert np.all(drift[current < 1e-12] == 0)
+
+
+def test_drive_drift_refuses_a_current_that_falls_with_drive():
+    drive = np.linspace(0.0, 2.5, 1251)
+    current = 1e-7 * np.exp((0.5 - drive) / 0.045)
+    with pytest.raises(FitError):
+        drive_drift(drive, current, current, current, 20)
+
+
+def test_two_capacitances_are_recovered():
+    omega = 2 * math.pi * FREQ
+    fb = 1 / (1 + 1j * FREQ / 1e8)
+    gate = 30 / (1 + 1j * FREQ / 2e4)
+    current = 1j * omega * (123e-15 * fb - 2.5e-15 * gate)
+    cin, cx = fit_capacitances(FREQ, current, (fb, gate))
+    assert cin == pytest.approx(123e-15, rel=1e-6)
+    assert cx == pytest.approx(-2.5e-15, rel=1e-6)
+
+
+def test_a_resistive_current_is_not_taken_for_a_capacitance():
+    with pytest.raises(FitError):
+        fit_capacitances(FREQ, 5e-6 * np.ones_like(FREQ), (np.ones_like(FREQ),))
 
 
 # --------------------------------------------------------------------------------------------------
