@@ -81,19 +81,22 @@ def amplifier_ac(header, netlist, mode, case, target, gate_guess, fb_guess, sens
     The servo moves FB until the held output source takes `target` amperes, the load and divider
     current of the closed loop. It is bounded to 30 mV about the input that the static fit predicts,
     so Newton's method cannot leave the amplifier's linear range for a solution with the pass
-    device fully on. Its tanh saturates only for 0.3 mV of error at FB, given the predicted
-    sensitivity dI/dFB, so that Newton's method does not start on its flat tails. Five runs follow: FB driven with GATE free, FB driven with GATE shorted to
-    ground by 1 F (the amplifier's Gm1), VOUT driven with GATE shorted (the current of Cc through
-    the split node, and the output admittance), VIN driven with GATE free (supply rejection), and
-    FB driven through 1 nF (the pair's input admittance, from the current through vfbin). The 1 F
-    injection leaves that current, about 0.1 uA, in the rounding of its own large admittance.
+    device fully on, and its tanh spans 0.3 mV at FB for the predicted dI/dFB, so that Newton's
+    method does not start on its flat tails. That servo leaves about a hundredth of the
+    prediction's error, so a first operating point recentres it by one Newton step before the runs.
+
+    Five runs follow: FB driven with GATE free, FB driven with GATE shorted to ground by 1 F (the
+    amplifier's Gm1), VOUT driven with GATE shorted (the current of Cc through the split node, and
+    the output admittance), VIN driven with GATE free (supply rejection), and FB driven through
+    1 nF (the pair's input admittance, from the current through vfbin). The 1 F injection would
+    leave that current, about 0.1 uA, in the rounding of its own large admittance.
     """
     return (preamble(f"amplifier small signal, {case}", header, netlist)
             + f".param mode_on={1 if mode == 'active' else 0} vin_step=0 vout_held={VOUT_HELD}"
-            + " ac_out=0 ac_in=0 ac_fb=1 cshort=1e-18 cinj=1\n"
+            + " ac_out=0 ac_in=0 ac_fb=1 cshort=1e-18 cinj=1 recentre=0\n"
             + SOURCES + AMPLIFIER
             + f"""
-bservo fbs    0      v = {fb_guess:.6f} + 0.03 * tanh((i(vo) - {target:.6e}) / {0.3e-3 * sensitivity:.6e})
+bservo fbs    0      v = {fb_guess:.6f} + {{recentre}} + 0.03 * tanh((i(vo) - {target:.6e}) / {0.3e-3 * sensitivity:.6e})
 lservo fbs    fbx    1g
 cinj   fbx    fbinj  {{cinj}}
 vinj   fbinj  0      dc 0 ac {{ac_fb}}
@@ -104,6 +107,10 @@ vgsh   gsh    0      0
 
 .control
 set noaskquit
+op
+let recentre = v(fb) - {fb_guess:.6f} - (i(vo) - {target:.6e}) / {sensitivity:.6e}
+alterparam recentre = $&recentre
+reset
 op
 write amplifier_op_{case}.raw v(gate) v(fb) i(vo) i(vpo) v(split)
 {AC_SWEEP}
