@@ -118,13 +118,15 @@ def fit_amplifier(folder, header, netlist, mode, pass_device, beta, divider_cond
     gates = [pass_device_gate(pass_device, start * 0.5 + VOUT * divider_conductance + bleeder),
              pass_device_gate(pass_device, stop * 1.2 + VOUT * divider_conductance + bleeder)]
 
-    # the window stops short of the amplifier's lowest GATE, where the pass device is in dropout
+    # The window stops short of the amplifier's lowest GATE, where the pass device is in dropout.
+    # The fine sweep goes on to no load, where the small-signal runs start as well.
     low, high = max(min(gates) - 0.05, gate.min() + 0.03), max(gates) + 0.05
-    inside = (gate >= low) & (gate <= high)
+    top = max(high, pass_device_gate(pass_device, VOUT * divider_conductance + bleeder) + 0.02)
+    inside = (gate >= low) & (gate <= top)
     inside[:-1] |= (gate[:-1] - low) * (gate[1:] - low) <= 0     # a steep transfer can step over
-    inside[1:] |= (gate[:-1] - high) * (gate[1:] - high) <= 0    # the whole range in one point
+    inside[1:] |= (gate[:-1] - top) * (gate[1:] - top) <= 0      # the whole range in one point
     if not inside.any():
-        raise FitError(f"{mode}: GATE never enters {low:.3f} to {high:.3f} V for FB within "
+        raise FitError(f"{mode}: GATE never enters {low:.3f} to {top:.3f} V for FB within "
                        f"{1e3 * SEARCH_SWEEP[0]:.0f} to {1e3 * SEARCH_SWEEP[1]:.0f} mV of VREF")
     reach = largest_group(search["axis"], inside)
     first, last = reach.min() - 2 * SEARCH_SWEEP[2], reach.max() + 2 * SEARCH_SWEEP[2]
@@ -154,7 +156,8 @@ def fit_amplifier(folder, header, netlist, mode, pass_device, beta, divider_cond
     drift = 0.0
     if temps:
         drift = (transfer("temp0", 0.0, scale)[0][0] - transfer("temp1", 0.0, scale)[0][0]) / (2 * TEMP_STEP)
-    amplifier = Amplifier(offset, gain, compression, quiescent, line, drift)
+    amplifier = Amplifier(offset, gain, compression, quiescent, line, drift,
+                          (dc["axis"], dc["i(vo)"], dc["v(gate)"]))
     return amplifier, bleeder, bias, residual
 
 
@@ -167,12 +170,8 @@ def fit_loop_point(folder, header, netlist, case, mode, load, statics, cout, div
     beta, divider_conductance, divider_freq, divider_ratio, divider_admittance, feedback_admittance = divider
     amplifier, bleeder, pass_device = statics
     target = load + VOUT * divider_conductance
-    gate_guess = pass_device_gate(pass_device, target + bleeder)
-    fb_guess = VREF + amplifier.input_error(gate_guess)
-    slope = (amplifier.input_error(gate_guess + 1e-3) - amplifier.input_error(gate_guess - 1e-3)) / 2e-3
-    if slope <= 0:
-        raise FitError(f"{case}: the fitted transfer does not rise at the predicted gate {gate_guess:.3f} V")
-    sensitivity = float(pass_device.gm_at(gate_guess)) / slope
+    input_error, gate_guess, sensitivity = amplifier.operating_point(target)
+    fb_guess = VREF + input_error
     run(folder, f"amplifier_ac_{case}", decks.amplifier_ac(header, netlist, mode, case, target, gate_guess, fb_guess,
                                                            sensitivity))
 

@@ -64,6 +64,27 @@ class Amplifier:
     gate_quiescent: float
     line: float = 0.0                  # k_line, change of vd per volt of VIN at constant drive
     drift: float = 0.0                 # k_temp, change of vd per kelvin at constant drive
+    sweep: tuple = field(default=None, repr=False)   # measured vd, output current and VG at VIN0
+
+    def operating_point(self, current):
+        """vd, VG and dI/dvd where the measured transfer gives the output current, by interpolation.
+
+        The small-signal runs start here rather than from the fit, so that their operating point
+        does not depend on the fit's parameters.
+        """
+        if self.sweep is None:
+            raise ValueError("the amplifier has no measured transfer")
+        differential, output, gate = (np.asarray(wave, dtype=float) for wave in self.sweep)
+        order = np.argsort(differential)
+        differential, output, gate = differential[order], output[order], gate[order]
+        crossed = np.nonzero((output[:-1] - current) * (output[1:] - current) <= 0)[0]
+        if not len(crossed):
+            raise ValueError(f"the measured transfer never carries {current:.4g} A")
+        index = int(crossed[0])
+        slope = (output[index + 1] - output[index]) / (differential[index + 1] - differential[index])
+        fraction = (current - output[index]) / (output[index + 1] - output[index])
+        return (differential[index] + fraction * (differential[index + 1] - differential[index]),
+                gate[index] + fraction * (gate[index + 1] - gate[index]), -slope)
 
     def input_error(self, gate, vin_step=0.0, temp_step=0.0):
         swing = gate - vin_step - self.gate_quiescent

@@ -147,3 +147,17 @@ def test_line_and_drift_move_the_output_by_their_terms():
     expected = fixed_point(1e-3, 1e-6, shifted, 0.8, -1.5e-3 * 58)
     assert vout == pytest.approx(expected, abs=1e-7)
     assert vout - solve_output(1e-3, 5 / 6, OUTPUT_G, 0.0, amplifier, pass_device)[0] > 0.5e-3
+
+
+def test_operating_point_is_read_from_the_measured_transfer():
+    differential = np.linspace(-2e-3, 4e-3, 601)
+    gate = 1.8 + 100 * differential
+    output = 1e-6 * np.exp((2.0 - gate) / 0.04)
+    amplifier = Amplifier(0.0, 100, (0.0, 0.0, 10.0), 1.8, sweep=(differential[::-1], output[::-1], gate[::-1]))
+    wanted = 1e-6 * math.exp(0.15 / 0.04)
+    input_error, gate_found, sensitivity = amplifier.operating_point(wanted)
+    assert gate_found == pytest.approx(1.85, abs=1e-3)
+    assert input_error == pytest.approx(0.5e-3, abs=1e-5)
+    assert sensitivity == pytest.approx(wanted * 100 / 0.04, rel=0.02)
+    with pytest.raises(ValueError):
+        amplifier.operating_point(1.0)
