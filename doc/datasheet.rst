@@ -119,15 +119,26 @@ thresholds of EN and MODE have not been characterised.
 
 A Python model of the static errors and the loop is fitted at each corner by the model bench of
 every sign-off run, from block runs of the same netlists as the tables (Alrivo loop design, section
-5). Its rows in section 5 are labelled model. It reproduces the closed-loop output over each mode's
-load range within 3 uV at every corner, and its phase margins lie 0.4 to 4.1 degrees above those of
-the stb bench on the schematic with the extracted alrivo_ea (model and schematic, sign-off run at
-commit 1aac5d6). Outside CI, ``make model-records`` runs it over the whole VIN, temperature, load
-and mode grid with a longer mismatch run, over load in fine steps and over frequency (Alrivo
-records, sections 6 to 8). Over the 27 points of that grid, with a sigma of 3.5 to 3.7 mV from 30
-seeds per mode, the model predicts an untrimmed yield in 1.17 to 1.23 V that rounds to 100.0000 %,
-the largest loss being 1.3e-4 ppm at fast, 3.3 V and 85 C (model, make model-records at commit
-1aac5d6 on the sign-off run at the same commit).
+5). Its rows in section 5 are labelled model. The bench holds it to the transistors at points that
+its fit does not use. The table below gives the largest differences at each corner (model against
+the schematic with the extracted alrivo_ea, signoff sim at commit 8dc9752).
+
+==================================================================  =====  =====  =====  ======
+Comparison                                                          tt     slow   fast   Limit
+==================================================================  =====  =====  =====  ======
+Output over load, corner's own VIN and temperature (mV)             0.001  0.003  0.006  5
+Output over load, VIN 1.6 and 3.3 V, -20, 27 and 85 C (mV)          1.18   1.20   2.55   5
+Phase margin, six loads per mode and no load, loop broken at FB     0.23   0.18   0.30   3 deg
+==================================================================  =====  =====  =====  ======
+
+The second line predicts the other points from each corner's own fit, through the fitted line
+sensitivity, temperature coefficients and conductances. Outside CI, ``make model-records`` runs
+the model over the whole VIN, temperature, load and mode grid with a longer mismatch run, over
+load in fine steps and over frequency (Alrivo records, sections 6 to 8). Over the 27 points of
+that grid, with a sigma of 3.5 to 3.7 mV from 30 seeds per mode, the model predicts an untrimmed
+yield in 1.17 to 1.23 V that rounds to 100.0000 %, the largest loss being 1.3e-4 ppm at fast,
+3.3 V and 85 C (model, make model-records at commit 1aac5d6 on the sign-off run at the same
+commit).
 
 7. Typical curves
 ==================

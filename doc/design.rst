@@ -23,6 +23,15 @@ Cc), the loop has these poles and zero:
 The pair sits between the two tail halves with RS = 150 kOhm (sleep) or about 9.4 kOhm (active)
 between its sources, so its transconductance is Gm1 = gm1 / (1 + gm1 RS / 2).
 
+The divider has one 240 kOhm unit on top (G_t) and five below (G_b), with C_ff = 0.79 pF across
+the top unit. With C_fb on FB (wire and the units' own capacitance) and C_in, the gate of M1 as
+seen at FB, the feedback is
+
+    beta(s) = (G_t + s C_ff) / (G_t + G_b + s (C_ff + C_fb + C_in))
+
+C_ff places a zero at G_t / (2 pi C_ff), 840 kHz with the drawn values, close to the pole of the
+FB node, so the two nearly cancel. What is left matters only near the active UGF.
+
 The split node is not ideal. Above fz the current of Cc no longer follows VOUT's slope, the loop
 gain stops falling, and the pair at f0 is damped by about fz / (2 f0). The loop gain near f0 is
 then about UGF f0 / fz^2. Keeping it at -6 dB or less needs fz well above the UGF. Because
@@ -110,78 +119,177 @@ reason, with RS halving Gm1.
 
 The Python package ``model`` writes the loop of section 1 with parameters fitted at each corner
 from block runs of the cells that the benches simulate, the extracted alrivo_ea among them. The
-command bench ``model`` of the sign-off runs it at tt, slow and fast. Its block runs are the
-amplifier in open loop with the pass device as its load and VOUT held (static transfer over each
-mode's gate range, and four small-signal runs at 10 uA and at full load), the pass device's
-current over GATE, VOUT and VIN, the divider, the output capacitor, the bias and bleeder currents,
-and an 8-seed mismatch run of the amplifier's offset with the divider's ratio.
+command bench ``model`` of the sign-off runs it at tt, slow and fast. Its block runs are these:
+
+* the forward path (the amplifier with every cell on its nets, the pass device as its load and
+  VOUT held), its static transfer over each mode's gate range at the corner's VIN, at VIN + 0.1 V
+  and at the corner's temperature plus and minus 10 K, and five small-signal runs at each load of
+  the stb bench,
+* the pass device's current over its gate drive at VOUT, at VOUT + 10 mV, at VIN + 0.1 V with the
+  drive kept, and at plus and minus 10 K,
+* the divider, with VOUT driven and with FB driven, and the output capacitor,
+* an 8-seed mismatch run of the amplifier's offset with the divider's ratio.
+
+The bench then runs the whole regulator from netlist/alrivo_ldo.spice: the closed-loop DC sweep
+over each mode's load range at the corner's own VIN and temperature and at the other points of
+the dc bench's output rows, and the loop gain, broken at FB as in the stb bench, at that bench's
+six loads per mode and no load. None of these runs enters a fit.
+
+5.1 Static part
+---------------
 
 The static model is
 
-    VOUT = (VREF + vd(VG)) / beta
-    vd(VG) = vd0 + (VG - VGq) / A0 + c2 (VG - VGq)^2 + ... + c6 (VG - VGq)^6
-    I_p(VG, VOUT, VIN) = ILOAD + VOUT G_div + I_bleed
+    VOUT  = (VREF + vd) / beta
+    vd    = Vos + x / A0 + c2 x^2 + c3 6 Vk^3 E3(x / Vk) + k_line (VIN - VIN0) + k_temp (T - T0)
+    x     = (VG - VIN) - (VGq - VIN0)
+    E3(u) = e^u - 1 - u - u^2 / 2
+    I_p   = I_p0(u - u_T (T - T0)) - gds_p (VOUT - VOUT0) + g_line (VIN - VIN0)
+    I_p   = ILOAD + VOUT G_div + I_bleed
 
-with vd the input error that the amplifier needs to hold GATE at VG, fitted within 9 uV at every
-corner, and I_p the pass device's tabulated current with its output and line conductances. The
-loop is
+where u = VIN - VG is the pass device's gate drive and VIN0, T0 and VOUT0 = 1.2 V are those of the
+fit. vd is the input error that the amplifier needs to hold GATE, Vos its value at VGq, the middle
+of the mode's gate range, and A0 the gain there. Near VGq the compression is c2 x^2 + c3 x^3. Its
+third-order term grows over the scale Vk toward the top of the gate range, where M4B leaves
+saturation at light load. Where the range holds no such edge, as at the slow corner, the fit takes
+Vk at the 10 V limit of its search and the term stays a cubic. The transfer fits within 11 uV at
+every corner (model, signoff sim at commit 8dc9752).
+
+Both the amplifier and the pass device are written against the gate drive rather than against VG,
+because the mirror refers GATE to VIN. At constant drive GATE follows VIN, so k_line is only the
+small remainder of the supply's effect, and the compression keeps to the part of the range where
+it was fitted at every VIN. k_line and k_temp are the changes of vd at constant drive from the
+runs at VIN + 0.1 V and at plus and minus 10 K. I_p0 is the pass current tabulated over the drive,
+u_T the change of the drive per kelvin that keeps a given current, gds_p the output conductance
+and g_line the line conductance at constant drive, each tabulated over the same drive. VIN and
+VOUT are the pass device's source and drain, so g_line comes within 3 % of gds_p except near
+dropout, at slow and 5 mA, where the 0.1 V step of VIN sees a steeper output characteristic than
+the 10 mV step of VOUT (model block runs, signoff sim at commit 8dc9752).
+
+The table below gives the fitted static parameters (model, signoff sim at commit 8dc9752).
+
+======  ======  ========  =======  ========  ==========  ======  =============  =============
+Corner  Mode    Vos (mV)  A0 (dB)  c2 (1/V)  c3 (1/V2)   Vk (V)  k_line (mV/V)  k_temp (uV/K)
+======  ======  ========  =======  ========  ==========  ======  =============  =============
+tt      sleep   0.25      47.2     0.00051   0.0012      0.114   0.016          -4.7
+tt      active  0.56      39.4     0.00055   0.0020      0.148   0.018          -5.3
+slow    sleep   0.12      47.1     -0.00058  0.0010      10      -0.025         -5.4
+slow    active  0.04      37.8     -0.0035   0.0048      10      0.023          -7.6
+fast    sleep   0.63      43.4     0.0056    0.018       0.054   0.28           -6.6
+fast    active  1.70      36.6     0.0080    0.013       0.074   1.16           -3.4
+======  ======  ========  =======  ========  ==========  ======  =============  =============
+
+5.2 Loop
+--------
+
+The loop is
 
     T(s) = beta(s) Gm1(s) y_m(s) / (Y1(s) Y2(s) + Yc(s) y_m(s))
 
-where Gm1(s) = Gm1 / (1 + s / w_m) is fitted with GATE shorted, Y1 = G1 + s C1 is the GATE node
-with VOUT held, Yc = s (Cgd + eta Cc / (1 + s / wz)) carries Cc's current through the split node to
-GATE, y_m = gm_p - s Cgd is the pass device, and Y2 is the VOUT node with GATE held, the divider
-and the output capacitor. Supply rejection follows from the same nodes with VIN driven.
+where beta(s) is the loaded divider of section 1, Gm1(s) = Gm1 / (1 + s / w_m) is fitted with GATE
+shorted, Y1 = G1 + s C1 is the GATE node with VOUT held, Yc = s (Cgd + eta Cc / (1 + s / wz))
+carries Cc's current through the split node to GATE, y_m = gm_p - s Cgd is the pass device, and Y2
+is the VOUT node with GATE held, the divider and the output capacitor. Supply rejection follows
+from the same nodes with VIN driven.
 
-The table below gives the fitted loop at each corner (model, sign-off run at commit 1aac5d6),
-with the phase margin of the stb bench (Tian injection on the transistors, schematic with the
-extracted alrivo_ea) in the same run. p2 is
-taken as in section 3.
+The divider's two runs give its unloaded ratio and the FB node's admittance Y_fb with VOUT held,
+and the bench loads them by the pair's gate as beta(s) = ratio(s) Y_fb / (Y_fb + s C_in). C_in
+comes from the current into FB with FB driven through 1 nF, fitted together with a term of about
+-2.5 fF from GATE through the tail. The loop leaves that term out, because the closed loop swings
+GATE far less than the open forward path does. Over the three corners Y_fb is 3.5 to 7.5 uS with
+0.91 to 1.07 pF, and C_in is 93 to 100 fF in sleep and 118 to 129 fF in active (model, signoff
+sim at commit 8dc9752). The small-signal
+runs start where the measured transfer carries each load's current, not where the fit places it,
+so that they do not depend on the static part.
 
-======  ==========  ========  ===========  ========  =========  ========  ======  ========  ======  =======
-Corner  Case        Gm1 (uS)  eta Cc (pF)  fz (kHz)  UGF (kHz)  p2 (kHz)  p2/UGF  PM model  PM stb  A0 (dB)
-======  ==========  ========  ===========  ========  =========  ========  ======  ========  ======  =======
-tt      sleep 10u   4.95      6.84         521       93.2       796       8.54    93.3      92.8    47.0
-tt      sleep 200u  4.95      6.85         520       92.5       2715      29.36   97.6      97.1    47.2
-tt      active 10u  34.4      6.64         6331      621.7      2495      4.01    76.9      74.1    38.9
-tt      active 5m   34.5      6.68         6288      642.6      23918     37.22   93.6      90.0    39.4
-slow    sleep 10u   3.51      7.61         312       59.9       703       11.73   96.6      96.1    47.2
-slow    sleep 200u  3.51      7.62         311       59.5       2217      37.24   98.8      98.4    46.9
-slow    active 10u  25.1      7.41         4244      419.4      2372      5.66    82.4      79.9    38.4
-slow    active 5m   25.1      7.45         4204      418.9      19976     47.69   94.2      91.1    36.8
-fast    sleep 10u   7.41      6.07         951       155.2      855       5.51    87.0      86.6    42.1
-fast    sleep 200u  7.41      6.08         947       154.5      3379      21.87   95.9      95.5    44.4
-fast    active 10u  48.4      5.86         9882      933.5      2683      2.87    70.8      67.9    32.4
-fast    active 5m   48.5      5.92         9802      1006.0     28006     27.84   92.4      88.4    38.0
-======  ==========  ========  ===========  ========  =========  ========  ======  ========  ======  =======
+The table below gives the fitted loop at each corner (model, signoff sim at commit 8dc9752), with
+the phase margin of the transistors from the bench's own loop-gain run in the same sign-off
+simulation (Tian injection at FB, schematic with the extracted alrivo_ea). p2 is taken as in
+section 3.
 
-The model's phase margins lie 0.4 to 4.1 degrees above those of the transistors, the largest gap
-at full load in active, because the model leaves out the pole of the FB node with the pair's gate
-and the mirror's zero. A0 here is Gm1 / G1 with the assist's devices on GATE, so it lies below the
-drawn core's own gain row (ea_gain, alrivo_ea alone), most in active, where the keep-alive sink
-loads GATE. At 100 kHz and 5 mA in active, the model's supply rejection is 16.4, 12.7 and 20.2 dB
-at tt, slow and fast, against 16.3, 12.7 and 20.2 dB from the psrr bench in the same run.
+======  ==========  ========  ===========  ========  =========  ========  ======  ========  =============  =======
+Corner  Case        Gm1 (uS)  eta Cc (pF)  fz (kHz)  UGF (kHz)  p2 (kHz)  p2/UGF  PM model  PM transistor  A0 (dB)
+======  ==========  ========  ===========  ========  =========  ========  ======  ========  =============  =======
+tt      sleep 10u   4.95      6.84         521       93.1       780       8.38    92.6      92.8           47.0
+tt      sleep 200u  4.95      6.85         520       92.3       2698      29.21   96.9      97.1           47.2
+tt      active 10u  34.4      6.64         6331      595.3      2352      3.95    74.1      74.1           38.9
+tt      active 5m   34.5      6.68         6288      613.6      23878     38.91   90.1      90.0           39.4
+slow    sleep 10u   3.51      7.61         312       59.8       694       11.60   96.0      96.1           47.2
+slow    sleep 200u  3.51      7.62         311       59.4       2206      37.10   98.3      98.4           46.9
+slow    active 10u  25.1      7.41         4244      402.6      2300      5.71    79.7      79.9           38.4
+slow    active 5m   25.1      7.45         4204      402.1      19953     49.62   91.0      91.1           36.8
+fast    sleep 10u   7.41      6.07         951       154.9      825       5.33    86.3      86.6           42.1
+fast    sleep 200u  7.41      6.08         947       154.3      3348      21.70   95.2      95.5           44.4
+fast    active 10u  48.4      5.86         9882      895.6      2423      2.71    67.9      67.9           32.4
+fast    active 5m   48.5      5.92         9802      958.3      27926     29.14   88.6      88.4           38.0
+======  ==========  ========  ===========  ========  =========  ========  ======  ========  =============  =======
 
-The fitted p2/UGF is lowest in active at 10 uA at the fast corner, 2.87, against the 2.2 of the
-sizing rule; it is 4.0 at tt and 5.7 at slow, and 5.5 or more in sleep. The project rows
+Over the stb bench's six loads per mode and no load, the model's phase margin lies within 0.23,
+0.18 and 0.30 degrees of the transistors' at tt, slow and fast (project row model_pm_agreement,
+3 degrees). It lies up to 0.30 degrees below them in sleep and at most 0.23 degrees above them, in
+active at 5 mA at fast. The bench's loop-gain run gives the margins of the stb bench, for example
+46.6 degrees in sleep at no load at fast (schematic, the model bench at commit 8dc9752 and the stb
+bench of the sign-off run at commit 1aac5d6). Without the pole of the FB node, the model's
+margins lay 0.4 to 4.1 degrees above those of the stb bench (model, sign-off run at commit
+1aac5d6), most at full load in active, where the UGF comes nearest to that pole.
+
+A0 here is Gm1 / G1 with the assist's devices on GATE, so it lies below the drawn core's own gain
+row (ea_gain, alrivo_ea alone), most in active, where the keep-alive sink loads GATE. At 100 kHz
+and 5 mA in active, the model's supply rejection is 16.3, 12.7 and 20.2 dB at tt, slow and fast,
+against 16.3, 12.7 and 20.2 dB from the psrr bench (schematic, sign-off run at commit 1aac5d6, on
+the same netlists).
+
+The fitted p2/UGF is lowest in active at 10 uA at the fast corner, 2.71, against the 2.2 of the
+sizing rule. It is 3.95 at tt and 5.71 at slow, and 5.3 or more in sleep. The project rows
 model_p2_sleep and model_p2_active hold it to 2.2 at every corner. Section 4 gives the reason the
 first stage is not sized down to 2.2.
 
-The static model and the closed-loop DC sweep of the whole regulator over each mode's load range
-agree within 3 uV at every corner (locked row model_dc, limit 5 mV). The table below gives the
-static errors from the same run (model, sign-off run at commit 1aac5d6): vd at the middle of each mode's gate range, the change of VOUT
-from the lightest to the heaviest load, the largest distance of VOUT from VREF / beta over both
-modes (project row model_static_error, 8 mV from the output-voltage budget), the spread of VOUT
-from the mismatch run, and the window of lowest VOUT less 3 sigma to highest plus 3 sigma
-(project rows model_window_low and model_window_high).
+5.3 Static errors
+-----------------
 
-======  =============  =============  ==============  ===============  ================  ============  ==========  ================
-Corner  DC error (mV)  vd sleep (mV)  vd active (mV)  Load reg. sleep  Load reg. active  Static error  sigma (mV)  Window (V)
-======  =============  =============  ==============  ===============  ================  ============  ==========  ================
-tt      0.0007         0.25           0.56            -0.67 mV         -4.91 mV          3.29 mV       4.68        1.1843 to 1.2173
-slow    0.0004         0.12           0.04            -0.58 mV         -5.61 mV          2.86 mV       4.60        1.1834 to 1.2167
-fast    0.0030         0.63           1.69            -1.19 mV         -7.68 mV          6.63 mV       4.73        1.1848 to 1.2208
-======  =============  =============  ==============  ===============  ================  ============  ==========  ================
+The static model and the closed-loop DC sweep of the whole regulator over each mode's load range
+agree within 6.1 uV at every corner at the corner's own VIN and temperature (locked row model_dc,
+5 mV). At VIN 1.6 and 3.3 V and -20, 27 and 85 C, the points of rows vout_low and vout_high, the
+model fitted at the corner's own point and moved there by k_line, k_temp, u_T and the pass
+device's conductances agrees within 1.18, 1.20 and 2.55 mV at tt, slow and fast (project row
+model_dc_vin_temp, 5 mV). The largest differences lie in active at 10 uA and 85 C for tt (3.3 V)
+and slow (1.6 V), and at 2 mA, 1.6 V and -20 C for fast, where k_line, taken at 3.3 V, is carried
+over 1.7 V.
+
+The table below gives the static errors from the same run (model, signoff sim at commit 8dc9752):
+the agreement at the corner's own point and at the other points, the change of VOUT from the
+lightest to the heaviest load, the largest distance of VOUT from VREF / beta over both modes
+(project row model_static_error, 8 mV from the output-voltage budget), the spread of VOUT from the
+mismatch run, and the window of lowest VOUT less 3 sigma to highest plus 3 sigma (project rows
+model_window_low and model_window_high).
+
+======  ===========  ===============  ===============  ================  ============  ==========  ================
+Corner  Own (uV)     Other VIN and T  Load reg. sleep  Load reg. active  Static error  sigma (mV)  Window (V)
+======  ===========  ===============  ===============  ================  ============  ==========  ================
+tt      0.7          1.18 mV          -0.67 mV         -4.91 mV          3.29 mV       4.68        1.1843 to 1.2173
+slow    2.8          1.20 mV          -0.58 mV         -5.61 mV          2.86 mV       4.60        1.1834 to 1.2167
+fast    6.1          2.55 mV          -1.19 mV         -7.69 mV          6.63 mV       4.73        1.1848 to 1.2208
+======  ===========  ===============  ===============  ================  ============  ==========  ================
+
+The comparison at the other points was checked by planting changes in copies of the model code
+(model, signoff sim at commit 8dc9752 with each change applied). The table below gives the
+largest difference of each row.
+
+===========================  ========================  ======================================
+Change                       model_dc (mV)             model_dc_vin_temp (mV), tt, slow, fast
+===========================  ========================  ======================================
+divider ratio 1 % high       11.9, 11.9, 11.9          13.1, 12.1, 14.4
+amplifier gain halved        2.6, 2.9, 3.8             3.5, 8.2, 7.2
+offset removed               0.7, 0.1, 2.0             1.9, 1.1, 4.6
+===========================  ========================  ======================================
+
+The divider is caught everywhere, the gain at slow and fast only, and the offset nowhere. With
+GATE referred to VIN, a change of VIN leaves the drive nearly where it was and does not exercise
+the gain. Temperature and load move the drive, but through 1/A0 a halved gain adds only about as
+much as VOUT itself moves over them, and only over the 105 K span of the slow and fast corners
+does that pass 5 mV. The removed offset is itself 0.04 to 1.7 mV (the Vos column of section 5.1).
+Neither error can show more than the few millivolts that VOUT moves over VIN, temperature and
+load. The 5 mV of the row is the budget of the model's agreement and is left there.
 
 The 8-seed sigma is a coarse estimate. The 300-sample transistor run at tt spans 1.1868 to
 1.2128 V (schematic with the extracted alrivo_ea, make mismatch at commit 2005a3d, Alrivo
