@@ -194,9 +194,9 @@ from the same nodes with VIN driven.
 
 The divider's two runs give its unloaded ratio and the FB node's admittance Y_fb with VOUT held,
 and the bench loads them by the pair's gate as beta(s) = ratio(s) Y_fb / (Y_fb + s C_in). C_in
-comes from the current into FB with FB driven through 1 nF, fitted together with a term of about
--2.5 fF from GATE through the tail. The loop leaves that term out, because the closed loop swings
-GATE far less than the open forward path does. Over the three corners Y_fb is 3.5 to 7.5 uS with
+comes from the current into FB with FB driven through 1 nF, fitted together with a small negative
+capacitance from GATE through the tail. The loop leaves that term out, because the closed loop
+swings GATE far less than the open forward path does. Over the three corners Y_fb is 3.5 to 7.5 uS with
 0.91 to 1.07 pF, and C_in is 93 to 100 fF in sleep and 118 to 129 fF in active (model, signoff
 sim at commit 8dc9752). The small-signal
 runs start where the measured transfer carries each load's current, not where the fit places it,
