@@ -19,7 +19,7 @@ VREF = 1.0
 
 @dataclass
 class PassDevice:
-    """Pass current tabulated against the gate drive u = VIN - VG at VOUT0, VIN0 and the fitted temperature.
+    """Pass current tabulated against the gate drive u = VIN - VG at VOUT0, VIN0 and the fit's temperature.
 
     GATE is referred to VIN because the amplifier's mirror is, so GATE follows VIN at constant drive.
     The output conductance gds_p, the line conductance g_line (VIN at constant drive) and the
@@ -110,10 +110,10 @@ def output_current(load, vout, divider_conductance, bleeder):
 
 
 def solve_output(load, beta, divider_conductance, bleeder, amplifier, pass_device, vin_step=0.0, temp_step=0.0):
-    """VOUT and VG at one load, at VIN0 + vin_step and the fitted temperature plus temp_step.
+    """VOUT and VG at one load, at VIN0 + vin_step and the fit's temperature plus temp_step.
 
     Each pass takes the gate voltage that carries the current at the last VOUT, then the VOUT that
-    its input error gives, so an error in VOUT shrinks by (gds_p + G_div) / (gm_p A0 beta) a pass.
+    its input error gives, so each pass multiplies an error in VOUT by (gds_p + G_div) / (gm_p A0 beta).
     """
     vin = pass_device.vin0 + vin_step
     vout = VREF / beta
