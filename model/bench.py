@@ -47,6 +47,7 @@ OTHER_TEMP = (-20.0, 27.0, 85.0)
 
 SEARCH_SWEEP   = (-0.15, 0.15, 0.001)
 TRANSFER_STEPS = 1000
+SHIFT_MARGIN   = 0.01
 OFFSET_SPAN    = 0.02
 OFFSET_STEPS   = 200
 
@@ -132,8 +133,12 @@ def fit_amplifier(folder, header, netlist, mode, pass_device, beta, divider_cond
     first, last = reach.min() - 2 * SEARCH_SWEEP[2], reach.max() + 2 * SEARCH_SWEEP[2]
     sweep = (first, last, (last - first) / TRANSFER_STEPS)
 
+    # The runs at VIN + LINE_STEP and at the other temperatures sweep wider, because an offset that
+    # moves with them, as when the keep-alive sinks differ, can leave the window in the first sweep.
+    wide = (first - SHIFT_MARGIN, last + SHIFT_MARGIN, (last - first + 2 * SHIFT_MARGIN) / TRANSFER_STEPS)
     temps = (temp + TEMP_STEP, temp - TEMP_STEP) if temp is not None else ()
-    run(folder, f"amplifier_{mode}", decks.amplifier_dc(header, netlist, mode, sweep, LINE_STEP, temps=temps))
+    run(folder, f"amplifier_{mode}", decks.amplifier_dc(header, netlist, mode, sweep, LINE_STEP, temps=temps,
+                                                        wide=wide))
     traces = ["v(gate)", "i(vo)", "i(vbl)", "v(xbias.nrs)", "v(nrep)"]
     dc = read_raw(folder / f"amplifier_dc_{mode}.raw", traces)
     bias = float(np.median(dc["v(xbias.nrs)"] / (3 * dc["v(nrep)"]))) * 1e-6

@@ -48,12 +48,15 @@ vo     vout   0      dc {vout_held} ac {ac_out}
 """
 
 
-def amplifier_dc(header, netlist, mode, sweep, line_step, name="amplifier", temps=()):
-    """Open-loop transfer: FB = VREF + vd swept, at VIN, at VIN + line_step and at each of temps."""
+def amplifier_dc(header, netlist, mode, sweep, line_step, name="amplifier", temps=(), wide=None):
+    """Open-loop transfer: FB = VREF + vd swept, at VIN, at VIN + line_step and at each of temps,
+    the last runs over the wide sweep if one is given."""
     start, stop, step = sweep
     dc = f"dc vfb {start:.6f} {stop:.6f} {step:.3e}"
+    start, stop, step = wide or sweep
+    shifted = f"dc vfb {start:.6f} {stop:.6f} {step:.3e}"
     # reset returns the temperature to the header's, so the temperature runs come last
-    drift = "".join(f"option temp = {temp:g}\n{dc}\nwrite {name}_temp{index}_{mode}.raw v(gate) i(vo) i(vbl)\n"
+    drift = "".join(f"option temp = {temp:g}\n{shifted}\nwrite {name}_temp{index}_{mode}.raw v(gate) i(vo) i(vbl)\n"
                     for index, temp in enumerate(temps))
     if drift:
         drift = "alterparam vin_step = 0\nreset\n" + drift
@@ -68,7 +71,7 @@ set noaskquit
 write {name}_dc_{mode}.raw v(gate) i(vo) i(vpo) i(vbl) i(vin) v(xbias.nrs) v(nrep)
 alterparam vin_step = {line_step}
 reset
-{dc}
+{shifted}
 write {name}_line_{mode}.raw v(gate) i(vo) i(vpo) i(vbl)
 {drift}.endc
 .end
