@@ -121,7 +121,7 @@ A Python model of the static errors and the loop is fitted at each corner by the
 every sign-off run, from block runs of the same netlists as the tables (Alrivo loop design, section
 5). Its rows in section 5 are labelled model. The bench holds it to the transistors at points that
 its fit does not use. The table below gives the largest differences at each corner (model against
-the schematic with the extracted alrivo_ea, signoff sim at commit 8dc9752).
+the schematic with the extracted alrivo_ea, signoff sim at commit bc83757).
 
 ==================================================================  =====  =====  =====  ======
 Comparison                                                          tt     slow   fast   Limit

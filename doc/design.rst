@@ -153,7 +153,7 @@ of the mode's gate range, and A0 the gain there. Near VGq the compression is c2 
 third-order term grows over the scale Vk toward the top of the gate range, where M4B leaves
 saturation at light load. Where the range holds no such edge, as at the slow corner, the fit takes
 Vk at the 10 V limit of its search and the term stays a cubic. The transfer fits within 11 uV at
-every corner (model, signoff sim at commit 8dc9752).
+every corner (model, signoff sim at commit bc83757).
 
 Both the amplifier and the pass device are written against the gate drive rather than against VG,
 because the mirror refers GATE to VIN. At constant drive GATE follows VIN, so k_line is only the
@@ -164,16 +164,16 @@ u_T the change of the drive per kelvin that keeps a given current, gds_p the out
 and g_line the line conductance at constant drive, each tabulated over the same drive. VIN and
 VOUT are the pass device's source and drain, so g_line comes within 3 % of gds_p except near
 dropout, at slow and 5 mA, where the 0.1 V step of VIN sees a steeper output characteristic than
-the 10 mV step of VOUT (model block runs, signoff sim at commit 8dc9752).
+the 10 mV step of VOUT (model block runs, signoff sim at commit bc83757).
 
-The table below gives the fitted static parameters (model, signoff sim at commit 8dc9752).
+The table below gives the fitted static parameters (model, signoff sim at commit bc83757).
 
 ======  ======  ========  =======  ========  ==========  ======  =============  =============
 Corner  Mode    Vos (mV)  A0 (dB)  c2 (1/V)  c3 (1/V2)   Vk (V)  k_line (mV/V)  k_temp (uV/K)
 ======  ======  ========  =======  ========  ==========  ======  =============  =============
 tt      sleep   0.25      47.2     0.00051   0.0012      0.114   0.016          -4.7
 tt      active  0.56      39.4     0.00055   0.0020      0.148   0.018          -5.3
-slow    sleep   0.12      47.1     -0.00058  0.0010      10      -0.025         -5.4
+slow    sleep   0.12      47.1     -0.00058  0.0010      10      -0.025         -4.9
 slow    active  0.04      37.8     -0.0035   0.0048      10      0.023          -7.6
 fast    sleep   0.63      43.4     0.0056    0.018       0.054   0.28           -6.6
 fast    active  1.70      36.6     0.0080    0.013       0.074   1.16           -3.4
@@ -198,11 +198,11 @@ comes from the current into FB with FB driven through 1 nF, fitted together with
 capacitance from GATE through the tail. The loop leaves that term out, because the closed loop
 swings GATE far less than the open forward path does. Over the three corners Y_fb is 3.5 to 7.5 uS with
 0.91 to 1.07 pF, and C_in is 93 to 100 fF in sleep and 118 to 129 fF in active (model, signoff
-sim at commit 8dc9752). The small-signal
+sim at commit bc83757). The small-signal
 runs start where the measured transfer carries each load's current, not where the fit places it,
 so that they do not depend on the static part.
 
-The table below gives the fitted loop at each corner (model, signoff sim at commit 8dc9752), with
+The table below gives the fitted loop at each corner (model, signoff sim at commit bc83757), with
 the phase margin of the transistors from the bench's own loop-gain run in the same sign-off
 simulation (Tian injection at FB, schematic with the extracted alrivo_ea). p2 is taken as in
 section 3.
@@ -228,7 +228,7 @@ Over the stb bench's six loads per mode and no load, the model's phase margin li
 0.18 and 0.30 degrees of the transistors' at tt, slow and fast (project row model_pm_agreement,
 3 degrees). It lies up to 0.30 degrees below them in sleep and at most 0.23 degrees above them, in
 active at 5 mA at fast. The bench's loop-gain run gives the margins of the stb bench, for example
-46.6 degrees in sleep at no load at fast (schematic, the model bench at commit 8dc9752 and the stb
+46.6 degrees in sleep at no load at fast (schematic, the model bench at commit bc83757 and the stb
 bench of the sign-off run at commit 1aac5d6). Without the pole of the FB node, the model's
 margins lay 0.4 to 4.1 degrees above those of the stb bench (model, sign-off run at commit
 1aac5d6), most at full load in active, where the UGF comes nearest to that pole.
@@ -256,7 +256,7 @@ model_dc_vin_temp, 5 mV). The largest differences lie in active at 10 uA and 85 
 and slow (1.6 V), and at 2 mA, 1.6 V and -20 C for fast, where k_line, taken at 3.3 V, is carried
 over 1.7 V.
 
-The table below gives the static errors from the same run (model, signoff sim at commit 8dc9752):
+The table below gives the static errors from the same run (model, signoff sim at commit bc83757):
 the agreement at the corner's own point and at the other points, the change of VOUT from the
 lightest to the heaviest load, the largest distance of VOUT from VREF / beta over both modes
 (project row model_static_error, 8 mV from the output-voltage budget), the spread of VOUT from the
@@ -272,7 +272,7 @@ fast    6.1          2.55 mV          -1.19 mV         -7.69 mV          6.63 mV
 ======  ===========  ===============  ===============  ================  ============  ==========  ================
 
 The comparison at the other points was checked by planting changes in copies of the model code
-(model, signoff sim at commit 8dc9752 with each change applied). The table below gives the
+(model, signoff sim at commit bc83757 with each change applied). The table below gives the
 largest difference of each row.
 
 ===========================  ========================  ======================================
