@@ -49,8 +49,13 @@ def swapped(names, a, b):
     return [b if name == a else a for name in names]
 
 
-halves = [("XMTA", "XMT")[index % 2] for index in range(TAIL_UNITS)]
-tail   = halves[:TAIL_UNITS // 2] + ["XMBA", "XMBB"] + halves[TAIL_UNITS // 2:]
+# Tail units from the reference outwards, mirrored to its left. Seven units a half leave no order
+# of whole units with both centroids on the reference, so one unit on each side straddles the
+# halves, with a finger on each and its source strip between them.
+STRADDLES = {"SLEFT": ["XMT", "XMTA"], "SRIGHT": ["XMTA", "XMT"]}   # device of each finger, from the left
+
+halves = ["XMTA", "XMT", "XMTA", "XMT", "SRIGHT", "XMT", "XMTA"]
+tail   = [{"SRIGHT": "SLEFT"}.get(name, name) for name in reversed(halves)] + ["XMBA", "XMBB"] + halves
 pair   = abba("XM1", "XM2", DEVICES["XM1"][7])
 PAIR   = {"VSS": 0.1, "TA": 0.3, "TAIL": 0.5, "D1": 0.7, "GATE": 0.9}
 WIDE   = {"VSS": 0.15, "TA": 0.32, "TAIL": 0.49, "D1": 0.67, "GATE": 0.85}
@@ -67,7 +72,10 @@ ROWS = [
     ("low",   ["DBOT"] + abba("XM3B", "XM4B", 2 * DEVICES["XM3B"][7]) + ["DBOT"], "up",   HALF | {"GATE": 0.85}),
     ("high",  ["DTOP"] + abba("XM3T", "XM4T", 2 * DEVICES["XM3T"][7]) + ["DTOP"], "down", HALF),
 ]
-CHANNELS = {"pair1": {"FB": 1.1, "VREF": 1.9}, "pair2": {"FB": 1.1, "VREF": 1.9}}   # beyond the gate line
+# The lower channel of each pair row is that of its right-hand device, and a channel track runs
+# only from its stub to the columns, so no stub crosses the other input's track. One track is
+# left free between FB and VREF to keep their coupling down.
+CHANNELS = {"pair1": {"VREF": 1.1, "FB": 2.7}, "pair2": {"FB": 1.1, "VREF": 2.7}}   # beyond the gate line
 WELLS    = {"VSS": ["tail", "pair1", "pair2", "split", "degeneration"], "VIN": ["low", "high"]}
 
 # Degeneration block right of the columns, from left to right. It stands on the TA and TAIL
@@ -172,12 +180,19 @@ def boxes(cell, layer):
 
 
 def unit(name):
-    kind, drain, gate, source, w, l, ng, units = DEVICES[DUMMIES.get(name, (name,))[0]]
+    device = STRADDLES[name][0] if name in STRADDLES else DUMMIES.get(name, (name,))[0]
+    kind, drain, gate, source, w, l, ng, units = DEVICES[device]
     return pcell(kind, w=f"{w / units:g}u", l=f"{l:g}u", ng=max(1, ng // units))
 
 
-def nets(name):
-    return (DUMMIES[name][1],) * 3 if name in DUMMIES else DEVICES[name][1:4]
+def nets(name, count):
+    if name in STRADDLES:
+        if count != 3:
+            fail(f"{name} has {count} source and drain strips, not 3")
+        left, right = (DEVICES[device] for device in STRADDLES[name])
+        return left[2], [left[1], left[3], right[1]]
+    drain, gate, source = (DUMMIES[name][1],) * 3 if name in DUMMIES else DEVICES[name][1:4]
+    return gate, [(source, drain)[k % 2] for k in range(count)]
 
 
 # --------------------------------------------------------------------------------------------------
@@ -214,9 +229,11 @@ for index, (row, units, gates, row_tracks) in enumerate(ROWS):
     pitch = pitches[row]
     x_first = -pitch * len(units) / 2
     runs = []
+    stubs = {}
     for slot, ((name, cell), active) in enumerate(zip(cells[row], actives[row])):
-        drain, gate, source = nets(name)
-        placed[name] = placed.get(name, 0) + 1
+        share = STRADDLES.get(name, [name])
+        for device in share:
+            placed[device] = placed.get(device, 0) + 1 / len(share)
         x0 = x_first + (slot + 0.5) * pitch - active.width() / 2
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0) if up else db.DTrans(db.DTrans.M0, db.DVector(x0, y0 + height))))
 
@@ -228,8 +245,8 @@ for index, (row, units, gates, row_tracks) in enumerate(ROWS):
 
         # sources and drains to their tracks, or up to the gate line where they are the gate
         strips = [strip.moved(db.DVector(x0, 0)) for strip in boxes(cell, "Metal1") if strip.height() > 0.9 * active.height()]
-        for k, strip in enumerate(strips):
-            net = (source, drain)[k % 2]
+        gate, wiring = nets(name, len(strips))
+        for strip, net in zip(strips, wiring):
             if net == gate:
                 box("Metal1", strip.left, at(0), strip.right, at(height + line_top))
                 gx1, gx2 = min(gx1, strip.left), max(gx2, strip.right)
@@ -246,6 +263,7 @@ for index, (row, units, gates, row_tracks) in enumerate(ROWS):
             middle, y = (gx1 + gx2) / 2, height + channel[gate]
             box("Metal1", middle - 0.15, at(height + LINE[0]), middle + 0.15, at(y + TRACK / 2))
             via("Metal1", "Metal2", middle - 0.15, at(y - TRACK / 2), middle + 0.15, at(y + TRACK / 2))
+            stubs.setdefault(gate, []).append(middle)
 
         if runs and runs[-1][0] == gate:
             runs[-1][2] = gx2
@@ -259,7 +277,7 @@ for index, (row, units, gates, row_tracks) in enumerate(ROWS):
     for net, y in row_tracks.items():
         tracks[(row, "track", net)] = [x_first, -x_first, at(y * height)]
     for net, y in channel.items():
-        tracks[(row, "channel", net)] = [x_first, -x_first, at(height + y)]
+        tracks[(row, "channel", net)] = [min(stubs[net]) - 0.15, max(stubs[net]) + 0.15, at(height + y)]
 
     extents[row] = [x_first, min(at(0), at(height + reach)), -x_first, max(at(0), at(height + reach))]
     active_top = y0 + height
