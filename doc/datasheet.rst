@@ -206,18 +206,32 @@ brown-out stays within its limit.
 9. Size and layout
 ==================
 
-The drawn core alrivo_ea is 107.8 um by 124.6 um, and the LVS check of its sign-off gives an area
-of 13 435 um\ :sup:`2` (extracted, signoff run of signoff/alrivo_ea.toml at commit 1aac5d6). The
+The drawn core alrivo_ea is 107.8 um by 126.2 um, and the LVS check of its sign-off gives an area
+of 13 608 um\ :sup:`2` (extracted, signoff run of signoff/alrivo_ea.toml at commit 8ebaf5e). The
 other six cells are not drawn yet, so the area of the macro is not known. The twelve plates of
 alrivo_cout alone cover 67 500 um\ :sup:`2` in its schematic at commit 1aac5d6.
+
+The reference pair (XMBA, XMBB) sits at the centre of the tail row. The fourteen tail units are
+mirrored about it, and one unit on each side carries a finger of each half with the source strip
+between them, because seven whole units a half cannot share a centroid. Above the input pair the
+FB and VREF channel tracks run only from their gate stubs to the columns, with one free track
+between them. The table below gives the figures that follow from this floorplan.
+
+=====================================  =========  ====  ============================================
+Figure                                 Value      Unit  Source
+=====================================  =========  ====  ============================================
+TA fingers, centroid from reference    0.00       um    GDS of make gds at commit 8ebaf5e
+TAIL fingers, centroid from reference  0.00       um    GDS of make gds at commit 8ebaf5e
+Coupling between VREF and FB           1.78       fF    signoff extract signoff/alrivo_ea.toml at
+                                                        commit 8ebaf5e
+=====================================  =========  ====  ============================================
 
 .. figure:: alrivo_ea_layout.png
    :alt: Layout of alrivo_ea
 
    The drawn core alrivo_ea, with Cc at the top, the mirror in the middle and the tail, input
    pair and degeneration at the bottom. Drawn layout (the netlist extracted from it is the one
-   simulated), picture drawn by make layout-png from the layout script at commit a29a002, which
-   is unchanged since commit 2005a3d.
+   simulated), picture drawn by make layout-png from the layout script at commit 8ebaf5e.
 
 10. Not yet characterised
 =========================

@@ -125,9 +125,10 @@ and `make mismatch` at commit 2005a3d, recorded in doc/records.rst). Every row h
 crossing, and all 300 samples stay within 1.1868 to 1.2128 V.
 
 The drawn core is signed off on its own by `signoff run signoff/alrivo_ea.toml` (SIGNOFF PASS at
-commit 1aac5d6): zero DRC errors in the kit's deck, an LVS match, its open-loop gain row at tt,
+commit 8ebaf5e): zero DRC errors in the kit's deck, an LVS match, its open-loop gain row at tt,
 slow and fast on the extracted netlist, and its planted layout fault caught. The cell is
-107.8 x 124.6 um. A picture of it is in `doc/alrivo_ea_layout.png`.
+107.8 x 126.2 um, with the tail units mirrored about the reference so that both tail halves have
+their centroid on it. A picture of it is in `doc/alrivo_ea_layout.png`.
 
 Each sign-off run applies the planted faults of `tests/faults/` to copies and requires their rows to
 fail: Cc at a quarter of its area in the schematic and the layout script (phase margin in active at
