@@ -14,7 +14,10 @@ vmode  modex  0      {mode_on*vdd}
 rmode  modex  mode   10k
 vref   vrefx  0      1.0
 rref   vrefx  vref   20k
-iload  vout   0      10u
+* The load is a current sink that needs about 0.1 V, as a real one does, so that no operating
+* point or start of a run can hold VOUT below VSS.
+vload  lset   0      10u
+bload  vout   0      i = v(lset)*(1 - exp(-max(v(vout), 0)/25m))
 
 * --------------------------------------------------------------------------------------------------
 * Regulator
@@ -22,10 +25,12 @@ iload  vout   0      10u
 .include ../netlist/alrivo_ldo.spice
 xdut   vin    vout   0      vref   en     mode          alrivo_ldo
 
-* The operating point also has a solution with the start-up latch set (RST high), the reference
-* emptied and the ideal current load pulling VOUT below VSS, which Newton's method finds at some
-* loads. The node set starts it from regulation, where every transient bench ends.
-.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.rst)=0
+* The operating point has other solutions, with the start-up latch set or the lockout holding
+* GATE, and gmin stepping has been seen to land on them. The configuration therefore finds it by a
+* 200 us transient from power-up (optran), which ends in regulation as every transient bench does,
+* and the node set names that state.
+.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.vrefs)=1.0 v(xdut.rst)=0 v(xdut.xuvlo.dly)={vdd}
++ v(xdut.xuvlo.uvh)=0 v(xdut.xuvlo.parkb)={vdd} v(xdut.xuvlo.park)=0 v(xdut.xuvlo.rl)=0
 
 * --------------------------------------------------------------------------------------------------
 * Bias current replica
@@ -43,7 +48,7 @@ set wr_vecnames
 * sleep, 10 to 200 uA
 alterparam mode_on = 0
 reset
-dc iload 10u 200u 10u
+dc vload 10u 200u 10u
 let ibias_sleep = v(xdut.xbias.nrs) / (3 * v(nrep))
 let vlow_sleep  = vecmin(v(vout))
 let vhigh_sleep = vecmax(v(vout))
@@ -55,7 +60,7 @@ wrdata curve_dc_sleep.txt v(vout)
 * active, 10 uA to 5 mA
 alterparam mode_on = 1
 reset
-dc iload 10u 5m 50u
+dc vload 10u 5m 50u
 let ibias_active = v(xdut.xbias.nrs) / (3 * v(nrep))
 let vlow_active  = vecmin(v(vout))
 let vhigh_active = vecmax(v(vout))

@@ -19,7 +19,7 @@ rmode  vin    mode   10k
 * --------------------------------------------------------------------------------------------------
 .include ../netlist/alrivo_pass.spice
 xea    vin    0      ib     vref   fb     vout   gate   d1     ta     tail   split  mode   alrivo_ea
-xpass  vin    gate   vout   vin                                                        alrivo_pass
+xpass  vin    gate   vout   vin    vout                                                      alrivo_pass
 
 * --------------------------------------------------------------------------------------------------
 * Servo

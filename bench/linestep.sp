@@ -16,13 +16,20 @@ vmode  modex  0      {mode_on*vdd}
 rmode  modex  mode   10k
 vref   vrefx  0      1.0
 rref   vrefx  vref   20k
-iload  vout   0      {iload_val}
+* The load is a current sink that needs about 0.1 V, as a real one does, so that no operating
+* point or start of a run can hold VOUT below VSS.
+vload  lset   0      {iload_val}
+bload  vout   0      i = v(lset)*(1 - exp(-max(v(vout), 0)/25m))
 
 * --------------------------------------------------------------------------------------------------
 * Regulator
 * --------------------------------------------------------------------------------------------------
 .include ../netlist/alrivo_ldo.spice
 xdut   vin    vout   0      vref   en     mode          alrivo_ldo
+
+* Regulation, with the lockout released and the limit idle.
+.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.vrefs)=1.0 v(xdut.rst)=0 v(xdut.xuvlo.dly)={vdd}
++ v(xdut.xuvlo.uvh)=0 v(xdut.xuvlo.parkb)={vdd} v(xdut.xuvlo.park)=0 v(xdut.xuvlo.rl)=0
 
 * --------------------------------------------------------------------------------------------------
 * Bias current replica
@@ -47,6 +54,17 @@ while k < 2
   reset
   save v(vout) v(xdut.xbias.nrs) v(nrep)
   tran 10n 100u
+
+  * operating point before the first event
+  meas tran vstart find v(vout) at=19u
+  meas tran nrsstart find v(xdut.xbias.nrs) at=19u
+  meas tran repstart find v(nrep) at=19u
+  let ibstart = nrsstart/(3*repstart)
+  echo "ibias_start_ua = $&ibstart"
+  echo "vout_start = $&vstart"
+  if (ibstart < 0.064) | (ibstart > 0.352) | (vstart < 1.17) | (vstart > 1.23)
+    echo "error: $name line step starts with bias $&ibstart uA and output $&vstart V"
+  end
 
   * excursion from the settled output around each edge
   meas tran vsettled find v(vout) at=19u

@@ -14,13 +14,20 @@ vmode  modex  0      {mode_on*vdd}
 rmode  modex  mode   10k
 vref   vrefx  0      1.0
 rref   vrefx  vref   20k
-iload  vout   0      pwl(0 {ilow} 10u {ilow} 11u {ihigh} 40u {ihigh} 41u {ilow})
+* The load is a current sink that needs about 0.1 V, as a real one does, so that no operating
+* point or start of a run can hold VOUT below VSS.
+vload  lset   0      pwl(0 {ilow} 10u {ilow} 11u {ihigh} 40u {ihigh} 41u {ilow})
+bload  vout   0      i = v(lset)*(1 - exp(-max(v(vout), 0)/25m))
 
 * --------------------------------------------------------------------------------------------------
 * Regulator
 * --------------------------------------------------------------------------------------------------
 .include ../netlist/alrivo_ldo.spice
 xdut   vin    vout   0      vref   en     mode          alrivo_ldo
+
+* Regulation, with the lockout released and the limit idle.
+.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.vrefs)=1.0 v(xdut.rst)=0 v(xdut.xuvlo.dly)={vdd}
++ v(xdut.xuvlo.uvh)=0 v(xdut.xuvlo.parkb)={vdd} v(xdut.xuvlo.park)=0 v(xdut.xuvlo.rl)=0
 
 * --------------------------------------------------------------------------------------------------
 * Bias current replica
@@ -53,8 +60,19 @@ while k < 4
   alterparam ilow = $&lo
   alterparam ihigh = $&hi
   reset
-  save v(vout) v(xdut.xbias.nrs) v(nrep) @iload[current]
+  save v(vout) v(xdut.xbias.nrs) v(nrep) v(lset)
   tran 10n 70u
+  * operating point before the first event
+  meas tran vstart find v(vout) at=9u
+  meas tran nrsstart find v(xdut.xbias.nrs) at=9u
+  meas tran repstart find v(nrep) at=9u
+  let ibstart = nrsstart/(3*repstart)
+  echo "ibias_start_ua = $&ibstart"
+  echo "vout_start = $&vstart"
+  if (ibstart < 0.064) | (ibstart > 0.352) | (vstart < 1.17) | (vstart > 1.23)
+    echo "error: load step $case starts with bias $&ibstart uA and output $&vstart V"
+  end
+
   meas tran vbefore find v(vout) at=10u
   meas tran vhigh find v(vout) at=40u
   meas tran vmin min v(vout) from=10u to=40u
@@ -96,7 +114,7 @@ while k < 4
   * would clip. A point is kept for every 1 mV of VOUT or tenth of the step, and every 0.5 us.
   if k = 0
     let vstep = v(vout)
-    let istep = @iload[current]
+    let istep = v(lset)
     let npoint = length(time)
     let tkeep = vector(npoint)
     let vkeep = vector(npoint)

@@ -16,7 +16,10 @@ vmode  modex  0      pwl(0 0 160u 0 161u {vdd} 220u {vdd} 221u 0 300u 0 301u {vd
 rmode  modex  mode   10k
 vref   vrefx  0      1.0
 rref   vrefx  vref   20k
-iload  vout   0      pwl(0 0 120u 0 121u 100u 260u 100u 261u 10u)
+* The load is a current sink that needs about 0.1 V, as a real one does, so that no operating
+* point or start of a run can hold VOUT below VSS.
+vload  lset   0      pwl(0 0 120u 0 121u 100u 260u 100u 261u 10u)
+bload  vout   0      i = v(lset)*(1 - exp(-max(v(vout), 0)/25m))
 
 * --------------------------------------------------------------------------------------------------
 * Regulator

@@ -13,7 +13,10 @@ vmode  modex  0      {vdd}
 rmode  modex  mode   10k
 vref   vrefx  0      1.0
 rref   vrefx  vref   20k
-iload  vout   0      5m
+* The load is a current sink that needs about 0.1 V, as a real one does, so that no operating
+* point or start of a run can hold VOUT below VSS.
+vload  lset   0      5m
+bload  vout   0      i = v(lset)*(1 - exp(-max(v(vout), 0)/25m))
 
 * --------------------------------------------------------------------------------------------------
 * Regulator
@@ -21,10 +24,12 @@ iload  vout   0      5m
 .include ../netlist/alrivo_ldo.spice
 xdut   vin    vout   0      vref   en     mode          alrivo_ldo
 
-* The operating point also has a solution with the start-up latch set (RST high), the reference
-* emptied and the ideal current load pulling VOUT below VSS, which Newton's method finds at some
-* loads. The node set starts it from regulation, where every transient bench ends.
-.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.rst)=0
+* The operating point has other solutions, with the start-up latch set or the lockout holding
+* GATE, and gmin stepping has been seen to land on them. The configuration therefore finds it by a
+* 200 us transient from power-up (optran), which ends in regulation as every transient bench does,
+* and the node set names that state.
+.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.vrefs)=1.0 v(xdut.rst)=0 v(xdut.xuvlo.dly)={vdd}
++ v(xdut.xuvlo.uvh)=0 v(xdut.xuvlo.parkb)={vdd} v(xdut.xuvlo.park)=0 v(xdut.xuvlo.rl)=0
 
 * --------------------------------------------------------------------------------------------------
 * Bias current replica

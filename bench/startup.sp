@@ -1,18 +1,19 @@
-* Alrivo start-up from a 10 us VIN ramp, no load, both modes
+* Alrivo start-up from a 10 us VIN ramp, no load, both modes, with VREF present and held at 0 V
 * ==================================================================================================
 * startup.sp    Settling time and overshoot after a VIN ramp
 * ==================================================================================================
-.param mode_on=0
+.param mode_on=0 vref_val=1.0
 
 * --------------------------------------------------------------------------------------------------
 * Sources
 * --------------------------------------------------------------------------------------------------
-* EN is tied to VIN, MODE to VIN or VSS, both through 10 kOhm. VREF is present from the start.
+* EN is tied to VIN, MODE to VIN or VSS, both through 10 kOhm. VREF is present from the start, or
+* held at 0 V in the last run of each mode.
 vin    vin    0      pwl(0 0 10u {vdd})
 ren    vin    en     10k
 emode  modex  0      vin    0      {mode_on}
 rmode  modex  mode   10k
-vref   vrefx  0      1.0
+vref   vrefx  0      {vref_val}
 rref   vrefx  vref   20k
 
 * --------------------------------------------------------------------------------------------------
@@ -70,6 +71,28 @@ while k < 2
     echo "error: $mode start-up ends with bias $&ibias uA and output $&vfinal V"
   end
 
+  * largest fall of the output below its running peak before it settles
+  let vstart = v(vout)
+  let npt = length(vstart)
+  let vtop = vstart[0]
+  let fall = 0
+  let i = 1
+  while i < npt
+    if time[i] > settle*1u
+      break
+    end
+    if vstart[i] > vtop
+      let vtop = vstart[i]
+    end
+    if vtop - vstart[i] > fall
+      let fall = vtop - vstart[i]
+    end
+    let i = i + 1
+  end
+  let fall = 1e3*fall
+  echo "fall_{$mode}_mv = $&fall"
+  echo "fall_mv = $&fall"
+
   * curve on a 0.5 us grid
   set ramp_plot = $curplot
   setplot new
@@ -79,6 +102,17 @@ while k < 2
   let vout = interpolate({$ramp_plot}.v(vout))
   wrdata curve_startup_{$mode}.txt vin vout
   setplot $ramp_plot
+
+  * the same ramp with VREF held at 0 V, where the output must stay at VSS
+  alterparam vref_val = 0
+  reset
+  save v(vout)
+  tran 20n 100u uic
+  meas tran vabsent max v(vout)
+  let absent = 1e3*vabsent
+  echo "vref_absent_{$mode}_mv = $&absent"
+  echo "vref_absent_mv = $&absent"
+  alterparam vref_val = 1.0
   let k = k + 1
 end
 .endc

@@ -14,25 +14,32 @@ vmode  modex  0      {mode_on*vdd}
 rmode  modex  mode   10k
 vref   vrefx  0      1.0
 rref   vrefx  vref   20k
-iload  vout   0      {iload_val}
+* The load is a current sink that needs about 0.1 V, as a real one does, so that no operating
+* point or start of a run can hold VOUT below VSS.
+vload  lset   0      {iload_val}
+bload  vout   0      i = v(lset)*(1 - exp(-max(v(vout), 0)/25m))
 
 * --------------------------------------------------------------------------------------------------
 * Regulator, loop opened at FB
 * --------------------------------------------------------------------------------------------------
-xbias  vin    0      en     mode   ib     vout   rst    alrivo_bias
-xss    0      vref   vrefi  rst    gate   vout   ib     alrivo_ss
-xea    vin    0      ib     vrefi  fbea   vout   gate   d1   ta   tail  split  mode  alrivo_ea
-xast   vin    0      ib     d1     ta     tail   split  vout   gate   mode   alrivo_assist
-xpass  vin    gate   vout   en                          alrivo_pass
-xfb    vout   fbdiv  0                                  alrivo_fb
-xcout  vout   0                                         alrivo_cout
+xbias  vin    0      en     mode   ib     vout   rst    vbn                           alrivo_bias
+xss    0      vrefs  vrefi  rst    gate   vout   ib                                   alrivo_ss
+xea    vin    0      ib     vrefi  fbea   vout   gate   d1    ta    tail  split mode  alrivo_ea
+xast   vin    0      ib     d1     ta     tail   split  vout  gate  mode              alrivo_assist
+xpass  vin    gate   vout   en     ns                                                 alrivo_pass
+xfb    vout   fbdiv  0                                                                alrivo_fb
+xcout  vout   0                                                                       alrivo_cout
+xilim  vin    0      gate   vout   ns     fbdiv  vrefi  split vbn   lim               alrivo_ilim
+xuvlo  vin    0      vbn    vref   vrefs  vrefi  gate   vout  rst   lim               alrivo_uvlo
 vprobe fbea   fbdiv  dc 0 ac 0
 iprobe 0      fbea   dc 0 ac 0
 
-* The operating point also has a solution with the start-up latch set (RST high), the reference
-* emptied and the ideal current load pulling VOUT below VSS, which Newton's method finds at some
-* loads. The node set starts it from regulation, where every transient bench ends.
-.nodeset v(vout)=1.2 v(vrefi)=1.0 v(rst)=0
+* The operating point has other solutions, with the start-up latch set or the lockout holding
+* GATE, and gmin stepping has been seen to land on them. The configuration therefore finds it by a
+* 200 us transient from power-up (optran), which ends in regulation as every transient bench does,
+* and the node set names that state.
+.nodeset v(vout)=1.2 v(vrefi)=1.0 v(vrefs)=1.0 v(rst)=0 v(xuvlo.dly)={vdd} v(xuvlo.uvh)=0
++ v(xuvlo.parkb)={vdd} v(xuvlo.park)=0 v(xuvlo.rl)=0
 
 * --------------------------------------------------------------------------------------------------
 * Bias current replica

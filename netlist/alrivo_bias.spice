@@ -1,7 +1,7 @@
 * ==================================================================================================
 * alrivo_bias.spice    Beta-multiplier bias, start-up and mode mirror
 * ==================================================================================================
-.subckt alrivo_bias VIN VSS EN MODE IB IBL X
+.subckt alrivo_bias VIN VSS EN MODE IB IBL X VBN
 
 * --------------------------------------------------------------------------------------------------
 * Core
@@ -66,7 +66,10 @@ XMSM   IBX  MODE IB   VSS  sg13_hv_nmos w=2u   l=1u            ; L >= 0.6 um for
 * 10 uA from VOUT in active mode keeps the pass device out of deep weak inversion at no load.
 * MSL switches the source, so the drain of MBL stays on VOUT in sleep. Switched at the drain, the
 * 1 pF of MBL's drain took its charge from VOUT at every change to active (36 mV at 10 uA, fast).
-XMBL   IBL  VBN  NBL  VSS  sg13_hv_nmos w=625u l=2u ng=64     ; 62.5 core copies
+* The diode MBD stops the bleeder below about 0.6 V, so that it does not pull down the charge
+* that VIN couples into VOUT before the loop starts, which made the start-up fall by 20 mV.
+XMBD   IBL  IBL  NBD  VSS  sg13_hv_nmos w=20u  l=1u ng=2      ; MBL keeps 0.45 V at slow
+XMBL   NBD  VBN  NBL  VSS  sg13_hv_nmos w=625u l=2u ng=64     ; 62.5 core copies
 XMSL   NBL  MODE VSS  VSS  sg13_hv_nmos w=40u  l=1u            ; 0.25 kOhm, 7 % off the copy
 
 * --------------------------------------------------------------------------------------------------

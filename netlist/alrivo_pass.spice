@@ -1,7 +1,7 @@
 * ==================================================================================================
 * alrivo_pass.spice    Segmented hv PMOS pass device with EN pull-up
 * ==================================================================================================
-.subckt alrivo_pass VIN GATE VOUT EN
+.subckt alrivo_pass VIN GATE VOUT EN NS
 
 * --------------------------------------------------------------------------------------------------
 * Pass segments
@@ -28,6 +28,13 @@ XP17   VOUT  GATE  VIN  VIN  sg13_hv_pmos w=100u l=0.5u ng=10
 XP18   VOUT  GATE  VIN  VIN  sg13_hv_pmos w=100u l=0.5u ng=10
 XP19   VOUT  GATE  VIN  VIN  sg13_hv_pmos w=100u l=0.5u ng=10
 XP20   VOUT  GATE  VIN  VIN  sg13_hv_pmos w=100u l=0.5u ng=10
+
+* --------------------------------------------------------------------------------------------------
+* Current sense
+* --------------------------------------------------------------------------------------------------
+* One finger of a segment, placed among the segments, so the sense ratio is 200. Its drain is the
+* input of alrivo_ilim.
+XPS    NS    GATE  VIN  VIN  sg13_hv_pmos w=10u  l=0.5u
 
 * --------------------------------------------------------------------------------------------------
 * Disable
