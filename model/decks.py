@@ -29,15 +29,24 @@ irep   0      nrep   1u
 xrrep  nrep   0      0      rhigh w=1u l=80u
 """
 
+# The load of the whole regulator is a current sink that needs about 0.1 V, as in the benches, so
+# that no operating point holds VOUT below VSS.
+LOAD = "bload  vout   0      i = v(lset)*(1 - exp(-max(v(vout), 0)/25m))\n"
+NODESET = (".nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.vrefs)=1.0 v(xdut.rst)=0 v(xdut.xuvlo.dly)={vdd}\n"
+           "+ v(xdut.xuvlo.uvh)=0 v(xdut.xuvlo.parkb)={vdd} v(xdut.xuvlo.park)=0 v(xdut.xuvlo.rl)=0\n")
+
 # Forward path: every cell of the regulator on GATE, D1, TA, TAIL, SPLIT, VREFI or VOUT, one line
 # each, with the nets named as in netlist/alrivo_ldo.spice. VOUT is held by a source, so the loop is
-# open and the source takes the output current. The bias cell's bleeder returns to VOUT through vbl.
+# open and the source takes the output current. The bias cell's bleeder returns to VOUT through vbl,
+# and the pass device's sense finger through vpo. The current limit and the lockout are idle in
+# regulation and are left out: their devices on GATE and SPLIT add under 50 fF, and their idle
+# nodes, set by nanoamperes, stop the DC sweeps from converging.
 FORWARD_PATH = [
-    "xbias  vin    0      en     mode   ib     vbl    rst    alrivo_bias",
+    "xbias  vin    0      en     mode   ib     vbl    rst    vbn    alrivo_bias",
     "xss    0      vref   vrefi  rst    gate   vout   ib     alrivo_ss",
     "xea    vin    0      ib     vrefi  fb     vout   gate   d1   ta   tail  split  mode  alrivo_ea",
     "xast   vin    0      ib     d1     ta     tail   split  vout   gate   mode   alrivo_assist",
-    "xpass  vin    gate   vpo    en                          alrivo_pass",
+    "xpass  vin    gate   vpo    en     vpo                  alrivo_pass",
 ]
 
 AMPLIFIER = "\n" + "\n".join(FORWARD_PATH) + """
@@ -156,7 +165,7 @@ vin    vin    0      {vin:.4f}
 vdrive vin    gate   0
 vo     vout   0      {VOUT_HELD}
 ven    en     vin    0
-xpass  vin    gate   vout   en     alrivo_pass
+xpass  vin    gate   vout   en     vout   alrivo_pass
 
 .control
 set noaskquit
@@ -237,26 +246,43 @@ write offset_{mode}_{sample}.raw v(gate) i(vo) v(fb2)
 
 def closed_loop(header, netlist, top, mode, sweep, points=()):
     """The whole regulator over the mode's load range, at the corner's VIN and temperature and then
-    at each (VIN, temperature) of points. VIN, EN and MODE follow vdd, as in the dc bench."""
+    at each (VIN, temperature) of points. VIN, EN and MODE follow vdd, as in the dc bench.
+
+    As in the dc bench, the load ramps over 400 us after 20 us at its start, slowly enough for the
+    output to stay within about 0.3 mV of DC, and each run is written against the load at the
+    points of the sweep. The operating point comes from a 200 us transient from power-up."""
     start, stop, step = sweep
-    dc = f"dc iload {start} {stop} {step}"
-    traces = "v(vout) v(xdut.gate) v(xdut.fb)"
-    others = "".join(f"alterparam vdd = {vin:g}\nreset\noption temp = {temp:g}\n{dc}\n"
-                     f"write closed_loop_{mode}_{index}.raw {traces}\n"
+    count = int(round((stop - start) / step)) + 1
+    traces = ["v(vout)", "v(xdut.gate)", "v(xdut.fb)"]
+    names = ["vout", "gate", "fb"]
+    pick = "".join(f"let {name} = interpolate({{$ramp_plot}}.{trace})\n" for name, trace in zip(names, traces))
+
+    def ramp(raw):
+        return (f"""tran 0.5u 420u
+set ramp_plot = $curplot
+setplot new
+compose time start=20u stop=420u lin={count}
+setscale time
+let load = interpolate({{$ramp_plot}}.v(lset))
+{pick}setscale load
+write {raw} {' '.join(names)}
+setplot $ramp_plot
+""")
+
+    others = "".join(f"alterparam vdd = {vin:g}\nreset\noption temp = {temp:g}\n"
+                     + ramp(f"closed_loop_{mode}_{index}.raw")
                      for index, (vin, temp) in enumerate(points))
     return (preamble(f"closed loop, {mode}", header, netlist, top)
             + f".param mode_on={1 if mode == 'active' else 0} vin_step=0 ac_in=0\n"
             + SOURCES
-            + """iload  vout   0      10u
-xdut   vin    vout   0      vref   en     mode          alrivo_ldo
-.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.rst)=0
-"""
+            + f"vload  lset   0      pwl(0 {start} 20u {start} 420u {stop})\n"
+            + LOAD + """xdut   vin    vout   0      vref   en     mode          alrivo_ldo
+""" + NODESET
             + f"""
 .control
 set noaskquit
-{dc}
-write closed_loop_{mode}.raw {traces}
-{others}.endc
+optran 0 0 0 250n 200u 0
+{ramp(f"closed_loop_{mode}.raw")}{others}.endc
 .end
 """)
 
@@ -312,13 +338,13 @@ write loop_{mode}_{index}_i.raw v(xdut.fb) v(xdut.fbea) i(v.xdut.vprobe)
             + open_top(top)
             + f".param mode_on={1 if mode == 'active' else 0} vin_step=0 ac_in=0 iload_val=10u ac_v=0 ac_i=0\n"
             + SOURCES
-            + """iload  vout   0      {iload_val}
-xdut   vin    vout   0      vref   en     mode          alrivo_ldo_open
-.nodeset v(vout)=1.2 v(xdut.vrefi)=1.0 v(xdut.rst)=0
-"""
+            + """vload  lset   0      {iload_val}
+""" + LOAD + """xdut   vin    vout   0      vref   en     mode          alrivo_ldo_open
+""" + NODESET
             + f"""
 .control
 set noaskquit
+optran 0 0 0 250n 200u 0
 {runs}.endc
 .end
 """)
