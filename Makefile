@@ -3,10 +3,10 @@
 # ==================================================================================================
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc stb loadstep iq startup psrr noise bias modes linestep brownout
+BENCHES := dc stb loadstep iq startup psrr noise bias modes linestep brownout overload limit uvlo
 PYTEST  := $(wildcard model/test_*.py)
 
-.PHONY: all sim check review tools gds layout-png curves datasheet design-table clean $(addprefix sim-,$(BENCHES)) \
+.PHONY: all sim check review tools gds layout-png curves datasheet design-table edges clean \
         model-grid model-loop model-psrr model-records
 
 all: check
@@ -23,14 +23,18 @@ tools:
 # --------------------------------------------------------------------------------------------------
 # Every bench at the typical corner, mismatch left out
 # --------------------------------------------------------------------------------------------------
-sim: tools gds $(addprefix sim-,$(BENCHES))
-	@for bench in $(BENCHES); do \
-	  echo; echo "== $$bench, typical corner, schematic"; \
-	  cat build/signoff/alrivo.sim.$$bench/spec/table.md; \
-	done
+# One signoff sim of all benches, spread over the cores. Its table marks the rows of
+# signoff/pending, and it fails only when a run fails or a row that is not pending misses.
+SIM_CORES ?= $(shell nproc)
 
-$(addprefix sim-,$(BENCHES)): sim-%: tools gds
-	@mkdir -p build && signoff sim signoff/alrivo.toml $* --corner tt --samples 0 > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
+sim: tools gds
+	@mkdir -p build
+	@status=0; signoff sim signoff/alrivo.toml $(BENCHES) --corner tt --samples 0 -j $(SIM_CORES) \
+	  --out build/sim > build/sim.log 2>&1 || status=$$?; \
+	grep -E "^row " build/sim.log; \
+	echo; echo "== signoff/pending"; cat signoff/pending; \
+	echo; tail -n 1 build/sim.log; \
+	exit $$status
 
 # --------------------------------------------------------------------------------------------------
 # Layout
@@ -129,6 +133,15 @@ mismatch: tools gds
 # --------------------------------------------------------------------------------------------------
 # Operating points and poles behind doc/design.rst, outside CI
 # --------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+# Load edges faster than 1 us at the slow corner, outside CI
+# --------------------------------------------------------------------------------------------------
+edges: tools gds
+	@mkdir -p build
+	@signoff sim design/alrivo_design.toml edges --corner slow --samples 0 --out build/edges \
+	  > build/edges.log 2>&1 || { cat build/edges.log; exit 1; }
+	@grep -E "^edges " build/edges.log | tr ',' '\n' | grep -E "undershoot_"
+
 design-table: tools gds
 	@rm -rf build/design && mkdir -p build/design
 	@for corner in tt slow fast; do \

@@ -2,7 +2,7 @@
 * ==================================================================================================
 * dc.sp    Output voltage over each mode's load range
 * ==================================================================================================
-.param mode_on=0
+.param mode_on=0 lstart=10u lstop=200u
 
 * --------------------------------------------------------------------------------------------------
 * Sources
@@ -16,7 +16,7 @@ vref   vrefx  0      1.0
 rref   vrefx  vref   20k
 * The load is a current sink that needs about 0.1 V, as a real one does, so that no operating
 * point or start of a run can hold VOUT below VSS.
-vload  lset   0      10u
+vload  lset   0      pwl(0 {lstart} 20u {lstart} 420u {lstop})
 bload  vout   0      i = v(lset)*(1 - exp(-max(v(vout), 0)/25m))
 
 * --------------------------------------------------------------------------------------------------
@@ -45,36 +45,58 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 
-* sleep, 10 to 200 uA
-alterparam mode_on = 0
-reset
-dc vload 10u 200u 10u
-let ibias_sleep = v(xdut.xbias.nrs) / (3 * v(nrep))
-let vlow_sleep  = vecmin(v(vout))
-let vhigh_sleep = vecmax(v(vout))
-let tail_sleep  = min(vecmin(v(xdut.tail)), vecmin(v(xdut.ta)))
-let m4b_sleep   = vecmin(v(xdut.split) - v(xdut.gate))
-set sleep_plot = $curplot
-wrdata curve_dc_sleep.txt v(vout)
+* Each mode's load range is swept by a ramp over 400 us, slow enough that the output stays within
+* about 0.3 mV of its DC value. A DC sweep would need Newton's method from point to point, which the
+* lockout's and the limit's idle nodes defeat (Alrivo design failures, section 28).
+set modes = ( sleep active )
+compose stops values 200u 5m
+let k = 0
+while k < 2
+  let kk = k + 1
+  set idx = "$&kk"
+  set mode = $modes[$idx]
+  let lstop = stops[k]
+  alterparam mode_on = $&k
+  alterparam lstop = $&lstop
+  reset
+  save v(vout) v(lset) v(xdut.tail) v(xdut.ta) v(xdut.split) v(xdut.gate) v(xdut.xbias.nrs) v(nrep)
+  tran 0.5u 420u
+  let inside = time ge 20u
+  let outside = 1 - inside
+  let vlow = vecmin(v(vout) + 10*outside)
+  let vhigh = vecmax(v(vout) - 10*outside)
+  let tail = min(vecmin(v(xdut.tail) + 10*outside), vecmin(v(xdut.ta) + 10*outside))
+  let m4b = vecmin(v(xdut.split) - v(xdut.gate) + 10*outside)
+  meas tran nrsstart find v(xdut.xbias.nrs) at=10u
+  meas tran repstart find v(nrep) at=10u
+  let ibias = nrsstart/(3*repstart)
+  set vlow_{$mode} = "$&vlow"
+  set vhigh_{$mode} = "$&vhigh"
+  set tail_{$mode} = "$&tail"
+  set m4b_{$mode} = "$&m4b"
+  set ib_{$mode} = "$&ibias"
 
-* active, 10 uA to 5 mA
-alterparam mode_on = 1
-reset
-dc vload 10u 5m 50u
-let ibias_active = v(xdut.xbias.nrs) / (3 * v(nrep))
-let vlow_active  = vecmin(v(vout))
-let vhigh_active = vecmax(v(vout))
-let tail_active  = min(vecmin(v(xdut.tail)), vecmin(v(xdut.ta)))
-let m4b_active   = vecmin(v(xdut.split) - v(xdut.gate))
-wrdata curve_dc_active.txt v(vout)
+  * curve against the load on 201 points
+  set ramp_plot = $curplot
+  setplot new
+  set curve_plot = $curplot
+  compose time start=20u stop=420u lin=201
+  setscale time
+  let load = interpolate({$ramp_plot}.v(lset))
+  let vout = interpolate({$ramp_plot}.v(vout))
+  setscale load
+  wrdata curve_dc_{$mode}.txt vout
+  setplot $ramp_plot
+  let k = k + 1
+end
 
 * figures
-let vout_min = min({$sleep_plot}.vlow_sleep, vlow_active)
-let vout_max = max({$sleep_plot}.vhigh_sleep, vhigh_active)
-let tail_vds_mv = 1e3 * min({$sleep_plot}.tail_sleep, tail_active)
-let mirror_vsd_mv = 1e3 * min({$sleep_plot}.m4b_sleep, m4b_active)
-let ib_sleep = {$sleep_plot}.ibias_sleep[0]
-let ib_active = ibias_active[0]
+let vout_min = min($vlow_sleep, $vlow_active)
+let vout_max = max($vhigh_sleep, $vhigh_active)
+let tail_vds_mv = 1e3 * min($tail_sleep, $tail_active)
+let mirror_vsd_mv = 1e3 * min($m4b_sleep, $m4b_active)
+let ib_sleep = $ib_sleep
+let ib_active = $ib_active
 let ib_min = min(ib_sleep, ib_active)
 let ib_max = max(ib_sleep, ib_active)
 echo "vout_min = $&vout_min"
