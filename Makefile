@@ -31,7 +31,7 @@ sim: tools gds
 	@mkdir -p build
 	@status=0; signoff sim signoff/alrivo.toml $(BENCHES) --corner tt --samples 0 -j $(SIM_CORES) \
 	  --out build/sim > build/sim.log 2>&1 || status=$$?; \
-	grep -E "^row " build/sim.log; \
+	python3 design/sim_rows.py build/sim.log || status=1; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	echo; tail -n 1 build/sim.log; \
 	exit $$status
@@ -106,7 +106,7 @@ clean:
 # --------------------------------------------------------------------------------------------------
 # A bench that fails at a crossing is tabulated as a failure, so the loop carries on past it.
 CROSS_CONFIG     := crossings/alrivo_crossings.toml
-CROSS_BENCHES    := bias dc stb startup loadstep
+CROSS_BENCHES    := bias dc stb startup loadstep limit uvlo
 CROSS_CORNERS    := ss_cold_3v3_wcs ss_cold_1v6_bcs ss_cold_3v3_bcs ff_hot_1v6_bcs ff_hot_1v6_wcs ff_hot_3v3_wcs
 MISMATCH_SAMPLES := 300
 

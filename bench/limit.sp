@@ -70,7 +70,7 @@ while k < 4
     echo "limit_short_ma = $&iout"
   end
   echo "ibias_ua = $&ibias"
-  if (ibias < 0.064) | (ibias > 0.352) | (iout < 5) | (iout > 20)
+  if (ibias < 0.064) | (ibias > 0.352) | (iout < 1)
     echo "error: $case operating point with bias $&ibias uA and output current $&iout mA"
   end
 

@@ -30,6 +30,9 @@ TABLES = {
     "active": ("Active mode (MODE high)",
                "The table below gives the characteristics in active mode, with MODE high and loads "
                "of 10 uA to 5 mA."),
+    "protection": ("Protection",
+                   "The table below gives the current limit, the under-voltage lockout and the "
+                   "behaviour with VREF absent, in both modes."),
     "general": ("Both modes, enable and bias",
                 "The table below holds the rows that cover both modes together or belong to "
                 "neither, such as the output voltage over both load ranges, line steps, enable, "
@@ -78,6 +81,22 @@ FIGURES = {
     "brownout.brownout_active_overshoot_pct":
                                          ("active", "Brown-out overshoot", "VIN back from 0.8 V in 1 us, no load"),
 
+    # protection
+    "overload.short_ma":                 ("protection", "Short-circuit current", "VOUT shorted, both modes"),
+    "limit.limit_short_ma":              ("protection", "Short-circuit current", "VOUT at 0.1 Ohm, operating point, both modes"),
+    "overload.release_overshoot_pct":    ("protection", "Overshoot after an overload",
+                                          "short or 10 Ohm for 30 us, released in 1 us to 5 mA or 10 uA"),
+    "limit.limit_pm_deg":                ("protection", "Current-limit loop phase margin", "VOUT shorted or at 10 Ohm"),
+    "limit.limit_gm_db":                 ("protection", "Current-limit loop gain margin", "VOUT shorted or at 10 Ohm"),
+    "uvlo.uvlo_rise_v":                  ("protection", "Lockout release, rising VIN", "1.2 V/ms ramp"),
+    "uvlo.uvlo_fall_v":                  ("protection", "Lockout, falling VIN", "1.2 V/ms ramp"),
+    "uvlo.uvlo_hyst_mv":                 ("protection", "Lockout hysteresis", "1.2 V/ms ramp"),
+    "uvlo.uvlo_edges":                   ("protection", "Lockout transitions", "ramp up and down, one each way"),
+    "brownout.brownout_overshoot_pct":   ("protection", "Brown-out overshoot",
+                                          "dips to 0.8 V, 0.3 V and 20 mV below the lockout, 30 us, no load"),
+    "startup.fall_mv":                   ("protection", "Fall of VOUT during start-up", "10 us VIN ramp, no load"),
+    "startup.vref_absent_mv":            ("protection", "Output with VREF at 0 V", "10 us VIN ramp, no load"),
+
     # both modes or neither
     "dc.vout_min":                       ("general", "Output voltage, lowest", "each mode's load range"),
     "dc.vout_max":                       ("general", "Output voltage, highest", "each mode's load range"),
@@ -108,8 +127,10 @@ FIGURES = {
 # Every bench ends by printing the core bias current and the output. These rows share two lines,
 # since a line per bench would only repeat the same few values.
 SHARED = {
-    "ibias_ua": ("general", "Core bias current", "end of every testbench"),
-    "vout_end": ("general", "Output voltage", "end of every testbench"),
+    "ibias_ua":       ("general", "Core bias current", "end of every testbench"),
+    "vout_end":       ("general", "Output voltage", "end of every testbench"),
+    "ibias_start_ua": ("general", "Core bias current", "before the first event of every testbench that starts at its VIN"),
+    "vout_start":     ("general", "Output voltage", "before the first event of every testbench that starts at its VIN"),
 }
 
 

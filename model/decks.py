@@ -281,7 +281,7 @@ setplot $ramp_plot
             + f"""
 .control
 set noaskquit
-optran 0 0 0 250n 200u 0
+optran 0 0 0 100n 200u 0
 {ramp(f"closed_loop_{mode}.raw")}{others}.endc
 .end
 """)
@@ -344,7 +344,7 @@ write loop_{mode}_{index}_i.raw v(xdut.fb) v(xdut.fbea) i(v.xdut.vprobe)
             + f"""
 .control
 set noaskquit
-optran 0 0 0 250n 200u 0
+optran 0 0 0 100n 200u 0
 {runs}.endc
 .end
 """)
