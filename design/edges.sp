@@ -36,9 +36,9 @@ set noaskquit
 * Cases
 * --------------------------------------------------------------------------------------------------
 * Edge time alone, then the load-side capacitance at the two faster edges. 1 pF stands for none.
-set cases = ( e1u_c0 e300n_c0 e100n_c0 e300n_c100p e300n_c300p e300n_c1n e100n_c100p e100n_c300p e100n_c1n )
-compose edges values 1u 300n 100n 300n 300n 300n 100n 100n 100n
-compose caps  values 1p 1p   1p   100p 300p 1n   100p 300p 1n
+set cases = ( e1u_c0 e300n_c0 e100n_c0 e300n_c100p e300n_c300p e300n_c1n e100n_c300p e100n_c1n e100n_c3n e100n_c10n )
+compose edges values 1u 300n 100n 300n 300n 300n 100n 100n 100n 100n
+compose caps  values 1p 1p   1p   100p 300p 1n   300p 1n   3n   10n
 let ncase = length(edges)
 let k = 0
 while k < ncase
