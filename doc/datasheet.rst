@@ -2,7 +2,7 @@
 Alrivo datasheet
 ================
 
-.. |curves_run| replace:: signoff run at commit 1aac5d6
+.. |curves_run| replace:: signoff run at commit 65d16ce
 
 1. Description
 ==============
@@ -15,7 +15,9 @@ MIM capacitor on the macro, so the sensor core needs none of its own.
 A MODE pin selects one of two load ranges. Sleep mode carries 10 to 200 uA on a ground current of
 a few microamps, and active mode carries 10 uA to 5 mA with a faster loop (Alrivo specification).
 An EN pin turns the regulator off. Both pins are referred to VIN, and the reference VREF is
-supplied from outside the macro.
+supplied from outside the macro. A current limit holds the output current into a short near 7 to
+12 mA, an under-voltage lockout switches the regulator off below about 1.2 V of VIN, and the output
+stays at VSS while VREF is absent (section 6).
 
 The loop is compensated indirectly. The compensation capacitor Cc is taken from VOUT into the
 low-impedance split node of the error amplifier's load, so no capacitor bridges the pass gate and
@@ -30,9 +32,12 @@ few microseconds and is emptied at every enable and cold start. The error amplif
 filtered reference with FB, a fixed fraction of VOUT, and drives GATE, the common gate of the pass
 device. The pass device carries the load current from VIN to VOUT. A beta-multiplier bias with its
 own start-up feeds the amplifier, the soft start and the assist block, and MODE scales its output
-tenfold. The assist block helps the amplifier when it is far off balance or while VIN moves.
+tenfold. The assist block helps the amplifier when it is far off balance or while VIN moves. The
+current limit senses the pass current in one finger of the pass array and raises GATE above its
+limit. The lockout and the reference detector park GATE at VIN, empty the soft start and hold VOUT
+at VSS until VIN, the bias and the reference allow the loop to run.
 
-The macro contains the seven cells below. Only alrivo_ea is drawn, and the others are schematics
+The macro contains the nine cells below. Only alrivo_ea is drawn, and the others are schematics
 with estimated wire loads.
 
 =============  =========  ========================================================================
@@ -46,9 +51,14 @@ alrivo_ea      drawn      NMOS input pair on a split-length PMOS mirror, tail of
                           degeneration of 150 kOhm (sleep) or about 9.4 kOhm (active), Cc of 7.5 pF
                           from VOUT to SPLIT
 alrivo_assist  schematic  dynamic tail boost, VIN slew detector, active keep-alive
-alrivo_pass    schematic  20 hv PMOS segments of 100 um by 0.5 um, GATE pulled to VIN by EN low
+alrivo_pass    schematic  20 hv PMOS segments of 100 um by 0.5 um, a 10 um sense finger, GATE
+                          pulled to VIN by EN low
 alrivo_fb      schematic  rhigh divider, FB = VOUT / 1.2, 1.44 MOhm, 0.79 pF feed-forward
 alrivo_cout    schematic  100 pF of cap_cmim in twelve plates of 75 um by 75 um
+alrivo_ilim    schematic  current limit: sense resistor, NMOS detector on VOUT, mirror into GATE,
+                          SPLIT hold and reference clamp during the limit
+alrivo_uvlo    schematic  under-voltage lockout on VIN referred to VREF, release delay, reference
+                          detector, GATE park, soft-start reset and VOUT discharge
 =============  =========  ========================================================================
 
 Every device that can see VIN is a thick-oxide sg13_hv MOS. Resistors are rhigh and capacitors
@@ -66,12 +76,14 @@ VIN   supply     1.6 to 3.3  input supply and n-well of every PMOS
 VOUT  output     1.2         regulated output, with the 100 pF of alrivo_cout on the macro
 VSS   ground     0           ground and substrate
 VREF  input      1.0         reference, filtered on the macro before it reaches the amplifier
-EN    input      VSS or VIN  high enables the regulator, low holds the bias off and parks GATE at VIN
+EN    input      VSS or VIN  high enables the regulator, low holds the bias off, parks GATE and discharges VOUT
 MODE  input      VSS or VIN  low selects sleep, high selects active (IB x10, less degeneration, bleeder)
 ====  =========  ==========  ==============================================================================
 
 Levels are in volts. EN and MODE have no pull-up or pull-down on the macro, so they must always be
-driven.
+driven. EN has no deglitch: any low pulse long enough to reset the bias latch restarts the
+regulator from VSS with its soft start, which takes 13.6 to 37.2 us to reach 98 % (schematic, the
+enable-time row of section 5).
 
 4. Operating conditions
 =======================
@@ -97,12 +109,12 @@ VIN                   1.6    2.5    3.3    V
 Temperature           -20    27     85     C
 Load current, sleep   10            200    uA    no load is also run for stability, start-up and ground current
 Load current, active  0.01          5      mA    no load is also run, with the 10 uA bleeder on VOUT
-Load step edge               1             us    every load step
+Load step edge        1                    us    every load step; faster edges need load-side capacitance (section 6.4)
 VIN ramp                     10            us    from 0 V at start-up
-VIN step edge                1             us    0.3 V line steps, and the brown-out to 0.8 V and back
+VIN step edge                1             us    0.3 V line steps, and the dips to 0.8 V, 0.3 V and below the lockout
 EN and MODE, high            VIN                 through 10 kOhm, with 1 us edges where they switch
 EN and MODE, low             VSS                 through 10 kOhm, with 1 us edges where they switch
-VREF                         1.00          V     through a source resistance of 20 kOhm, present before VIN rises
+VREF                         1.00          V     through a source resistance of 20 kOhm; with VREF absent VOUT stays at VSS
 Capacitance on VOUT                 0      pF    beyond the 100 pF on the macro, since the load is a current sink
 ====================  =====  =====  =====  ====  ================================================================
 
@@ -114,33 +126,96 @@ thresholds of EN and MODE have not been characterised.
 
 .. include:: datasheet_tables.rst
 
-6. Model
+6. Protection and conditions of use
+===================================
+
+The figures of this section are rows of section 5 (schematic with the extracted alrivo_ea, over
+the three corners and both modes) unless a run is named. The design is given in Alrivo protection.
+
+6.1 Current limit
+-----------------
+
+A sense finger in the pass array carries 1/200 of the pass current, and the limit raises GATE once
+its drop across 11.7 kOhm reaches an NMOS threshold. Into a short of VOUT the output current is
+7.3 to 12.2 mA over the corners at VIN 1.6 and 3.3 V, against 20 mA, and it is higher at a
+regulated output because of body effect. The limit cannot act at 5 mA. The output capacitor
+empties into a short in nanoseconds before the limit holds. When a short or a 10 Ohm overload is
+removed, the output rises again along the soft start from about 0.5 to 0.85 V and overshoots by
+less than 0.1 %, in both modes and to 5 mA or 10 uA of load. The limit loop has at least 61.7 deg
+of phase margin and 24.9 dB of gain margin. The pass device dissipates at most 3.3 V times the
+short-circuit current while the short lasts.
+
+6.2 Under-voltage lockout
+-------------------------
+
+Below its threshold the lockout parks GATE at VIN, empties the soft start, disconnects VREF from it
+and discharges VOUT. On a VIN ramp of 1.2 V/ms it releases at 1.27 to 1.38 V and asserts at 1.11
+to 1.18 V, with 147 to 204 mV of hysteresis, the same in both modes. After every dip below it, to
+0.8 V, to 0.3 V or to 20 mV below its falling threshold, the output restarts from VSS with the soft
+start and overshoots by at most 0.06 %. A dip that stays above the falling threshold is ridden
+through by the loop.
+
+6.3 Start-up, VREF and EN
+-------------------------
+
+During a VIN ramp VOUT stays at VSS until the bias runs, VIN is above the lockout and the filtered
+reference exceeds about 0.5 V, and then rises along the soft start. It falls by no more than 7.7 mV
+before it settles. With VREF held at 0 V the output stays below 6.1 mV. EN low parks GATE and
+discharges VOUT as the lockout does.
+
+6.4 Load edges faster than 1 us
+-------------------------------
+
+The load-step rows hold for edges of 1 us, which is a condition of use. At 100 pF the output cannot
+carry a faster step until the loop has moved GATE, so the undershoot grows as the edge shortens.
+The table below gives the undershoot of the 0.1 to 5 mA step in active mode at the slow corner
+against edge time and capacitance added on the load side of VOUT (schematic with the extracted
+alrivo_ea, make edges, Alrivo records, section 9).
+
+=====================  ======  ======  ======  ======  ======  ======
+Edge time               none   100 pF  300 pF  1 nF    3 nF    10 nF
+=====================  ======  ======  ======  ======  ======  ======
+1 us                    53.1
+300 ns                  199.7   175.0   152.3   129.0
+100 ns                  868.7           522.0   303.4   166.8   98.6
+=====================  ======  ======  ======  ======  ======  ======
+
+Undershoots are in mV against the 150 mV of the specification's row. Edges of 300 ns therefore need
+about 1 nF on the load side, and edges of 100 ns about 10 nF, at the slow corner. The added
+capacitance also slows the loop, whose stability with it has not been simulated.
+
+7. Model
 ========
 
 A Python model of the static errors and the loop is fitted at each corner by the model bench of
 every sign-off run, from block runs of the same netlists as the tables (Alrivo loop design, section
 5). Its rows in section 5 are labelled model. The bench holds it to the transistors at points that
 its fit does not use. The table below gives the largest differences at each corner (model against
-the schematic with the extracted alrivo_ea, signoff sim at commit bc83757).
+the schematic with the extracted alrivo_ea, sign-off run at the commit named in the README). The
+transistor output over load comes from a load ramp of 400 us, which stays within about 1 mV of DC.
 
 ==================================================================  =====  =====  =====  ======
 Comparison                                                          tt     slow   fast   Limit
 ==================================================================  =====  =====  =====  ======
-Output over load, corner's own VIN and temperature (mV)             0.001  0.003  0.006  5
-Output over load, VIN 1.6 and 3.3 V, -20, 27 and 85 C (mV)          1.18   1.20   2.55   5
-Phase margin, six loads per mode and no load, loop broken at FB     0.23   0.18   0.30   3 deg
+Output over load, corner's own VIN and temperature (mV)             0.76   0.97   0.58   5
+Output over load, VIN 1.6 and 3.3 V, -20, 27 and 85 C (mV)          1.18   1.84   2.51   5
+Phase margin, six loads per mode and no load, loop broken at FB     0.31   0.22   0.44   3 deg
 ==================================================================  =====  =====  =====  ======
 
 The second line predicts the other points from each corner's own fit, through the fitted line
 sensitivity, temperature coefficients and conductances. Outside CI, ``make model-records`` runs
 the model over the whole VIN, temperature, load and mode grid with a longer mismatch run, over
-load in fine steps and over frequency (Alrivo records, sections 6 to 8). Over the 27 points of
-that grid, with a sigma of 3.5 to 3.7 mV from 30 seeds per mode, the model predicts an untrimmed
-yield in 1.17 to 1.23 V that rounds to 100.0000 %, the largest loss being 1.3e-4 ppm at fast,
-3.3 V and 85 C (model, make model-records at commit 1aac5d6 on the sign-off run at the same
-commit).
+load in fine steps and over frequency (Alrivo records, sections 6 to 8, made with the model of
+commit 1aac5d6 and not repeated since).
 
-7. Typical curves
+The output window over mismatch is judged on samples rather than extrapolated. In the 30 fixed
+seeds of the sign-off run at tt, at VIN 1.6 and 3.3 V over each mode's load range, the lowest
+output is 1.1917 V and the highest 1.2102 V. With the sigma of those samples at 3.3 V (2.74 mV for the
+lowest output and 2.84 mV for the highest), the nearest sample lies 7.9 sigma above 1.17 V and
+7.0 sigma below 1.23 V. Thirty samples cannot show a yield beyond that distance. In the 300-sample run outside CI the nearest samples lie
+MIS_LOW and MIS_HIGH sigma from the limits (Alrivo records, section 4).
+
+8. Typical curves
 ==================
 
 The curves below are taken at the tt corner (tt, 2.5 V, 27 C) on the schematic with the extracted
@@ -188,34 +263,26 @@ alrivo_ea, the same netlist as the tables of section 5.
    Output noise density against frequency in active mode. Schematic with the extracted alrivo_ea,
    tt, |curves_run|.
 
-8. Unmet figures
+9. Unmet figures
 ================
 
-Three rows of section 5 miss their limits. The line step and the active brown-out are rows of the
-project's own, and both stand on the pending list of the sign-off after their recorded attempts.
-The PSRR row is a stretch row of the specification, printed but gating nothing.
+Two rows of section 5 miss their limits. The line step is a row of the project's own and stands on
+the pending list of the sign-off after its recorded attempts. The PSRR row is a stretch row of the
+specification, printed but gating nothing.
 
-PSRR at 100 kHz and 5 mA in active mode is 12.7 dB at the slow corner, 16.3 dB at tt and 20.2 dB
-at fast (schematic, signoff run at commit 1aac5d6), against the stretch limit of 30 dB. The best
-figure is therefore the 20.2 dB of the fast corner. The loop gain left at 100 kHz is too small to
-reject more, and no attempt to raise it has been made (Alrivo design review, section 1).
+PSRR at 100 kHz and 5 mA in active mode is 12.6 dB at the slow corner and 20.2 dB at fast
+(schematic, section 5), against the stretch limit of 30 dB. The loop gain left at 100 kHz is too
+small to reject more, and no attempt to raise it has been made (Alrivo design review, section 1).
 
-A VIN step of 0.3 V in 1 us moves the output by up to 243 mV in sleep at 200 uA at the slow corner
-(schematic, signoff run at commit 1aac5d6), against 30 mV. The pass device changes its current
-through its output conductance faster than the sleep loop can follow. The lowest figure recorded
-is 220 mV, in the sign-off run of the first cut (schematic), before the degeneration lowered the
-bandwidth of the sleep loop. The two attempts that followed gave 240.3 and 239.3 mV (schematic,
-linestep runs at the slow corner, Alrivo design failures, section 11).
+A VIN step of 0.3 V in 1 us moves the output by up to 245 mV in sleep at 200 uA at the slow corner
+(schematic, section 5), against 30 mV. The pass device changes its current through its output
+conductance faster than a sleep loop of about 60 kHz can follow, and that loop with 100 pF bounds
+the excursion well above 30 mV within the sleep ground current. The lowest figure recorded is
+220 mV, in the sign-off run of the first cut, and the three attempts since gave 240.3, 239.3 and
+245.9 mV (schematic, linestep runs at the slow corner, Alrivo design failures, section 11).
 
-When VIN returns from 0.8 V in 1 us after 30 us in active mode, the output overshoots by 13.8 % at
-the slow corner (schematic, signoff run at commit 1aac5d6), against 5 %. GATE must rise from near
-VSS while VIN returns. The best figure recorded is 6.1 %, with a 10 pF MIM capacitor from VIN to
-GATE that raised the load step from 0.1 mA to 744 mV and was withdrawn (schematic, brownout and
-loadstep runs at the slow corner, Alrivo design failures, section 12). In sleep mode the same
-brown-out stays within its limit.
-
-9. Size and layout
-==================
+10. Size and layout
+===================
 
 The drawn core alrivo_ea is 107.8 um by 126.2 um, and the LVS check of its sign-off gives an area
 of 13 608 um\ :sup:`2` (extracted, signoff run of signoff/alrivo_ea.toml at commit 8ebaf5e). The
@@ -244,12 +311,12 @@ Coupling between VREF and FB           1.78       fF    signoff extract signoff/
    pair and degeneration at the bottom. Drawn layout (the netlist extracted from it is the one
    simulated), picture drawn by make layout-png from the layout script at commit 8ebaf5e.
 
-10. Not yet characterised
+11. Not yet characterised
 =========================
 
-The pass device, the divider, the soft start, the assist block, the bias and the output capacitor
-are schematics with estimated wire loads, so every figure of section 5 except the gain of
-alrivo_ea can move once they are drawn and extracted. The gate load of the pass device matters
+The pass device, the divider, the soft start, the assist block, the bias, the output capacitor, the
+current limit and the lockout are schematics with estimated wire loads, so every figure of section
+5 except the gain of alrivo_ea can move once they are drawn and extracted. The gate load of the pass device matters
 most. With 1.5 pF more on GATE at the slow corner, the load steps from light load rise to 190 to
 267 mV (schematic with the extracted alrivo_ea, make review at commit 2005a3d, Alrivo design
 review, section 5), over their 150 mV rows, so the drawn pass device must keep its gate load near
@@ -258,9 +325,10 @@ the estimate.
 The items below have not been characterised at all.
 
 - Absolute maximum ratings, and the switching thresholds of EN and MODE.
-- Capacitance on VOUT beyond the macro's own 100 pF, and loads that are not current sinks.
+- Loads that are not current sinks, beyond the 10 Ohm overload.
 - Mismatch on any transient, and at any corner other than tt.
-- VIN edges faster than 1 us, and repeated VIN steps.
+- VIN edges faster than 1 us, and repeated VIN steps or dips.
+- The stability of the loop with capacitance added on the load side of VOUT.
 - The skewed process corners sf and fs.
 
 Outside the sign-off, the shortest testbench of each block was run at six crossings of process,

@@ -418,3 +418,188 @@ finding names the model.
        of the worst value is read from the bench's print order.
      - Recorded; the worst value (243 mV) is sleep at 200 uA in the bench's own log (sign-off
        run at commit 1aac5d6).
+
+8. Review of the protection plan
+================================
+
+The current limit, the under-voltage lockout and the reference detector were first written as a
+plan (Alrivo protection, in its form before commit 48e067f) and given, with the specification,
+the locked limits and the plan of the regulator, to a reviewer who had no part in them. The review
+worked by hand calculation and small Python models, without circuit simulation. Its findings, what
+was done, and the runs that answer them are below. Figures marked CI come from the sign-off run at
+the commit named in the README, on the schematic with the extracted alrivo_ea.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Run that covers it
+   * - P-1
+     - high
+     - While the lockout empties the soft start, VREF carries 4.5 uA through its 20 kOhm and sags
+       91 mV, which could turn the hysteresis negative and make the lockout chatter in a dip just
+       below its threshold.
+     - MVS opens the path from VREF to the soft start while UV is high, so the pin carries no
+       current and the lockout compares VIN with the true VREF.
+     - uvlo bench: exactly one transition each way (row uvlo_edges) and the hysteresis row at
+       every corner; brownout dip to 20 mV below the falling threshold.
+   * - P-2
+     - high
+     - The lockout is biased from a bias whose floor was estimated at 1.45 V at slow, so in dips
+       to 0.8 V or just below the threshold the lockout might never assert.
+     - The simulated core runs down to about 0.8 V at slow, and the falling threshold is found
+       above it. The release needs bias current to charge DLY, and RST empties DLY, so UV is high
+       whenever the bias is lost. After a collapse DLY rests near VIN plus a junction drop, which
+       the skewed inverter reads as low.
+     - brownout bench, dips to 0.8 V, 0.3 V and 20 mV below the falling threshold, both modes,
+       every corner (row brownout_every_dip).
+   * - P-3
+     - medium
+     - If MPB matched MPT, the follower would leave saturation above the threshold at slow, and UV
+       would never assert on a falling VIN.
+     - MPB is 160 times MPT in W/L and now biases only the PMOS copies; MPF offers the follower
+       twice its current, so MNF's drain stays near VIN.
+     - uvlo bench at every corner (rows uvlo_rising, uvlo_falling).
+   * - P-4
+     - high
+     - The limit loop with a weak pull-up on NL has two high-impedance nodes; a model gave phase
+       margins from -49 to +25 deg.
+     - Adopted: MCL feeds the diode MLD and MCP mirrors it ten times into GATE, so GATE is the only
+       slow node. The sense node is a port, so the loop can be opened there.
+     - limit bench, Tian injection at NS, VOUT shorted and at 10 Ohm, both modes (rows
+       limit_phase_margin, limit_gain_margin).
+   * - P-5
+     - medium
+     - After the soft start is emptied, the input pair wakes only at VREFI near 0.85 to 0.92 V at
+       slow, which leaves a dead zone and could push the start-up past 50 us.
+     - No replica precharge: the start-up time at slow stays under 50 us. The dead zone is real
+       and pulled VOUT below VSS through Cc (Alrivo design failures, section 30); MDIS now holds
+       VOUT at VSS through it.
+     - startup rows at every corner and VIN, startup_fall.
+   * - P-6
+     - low
+     - The plan's sink ratio of 4 and its IB/20 per branch disagree.
+     - The hysteresis sink is three units on top of one, switched by UV.
+     - uvlo_hysteresis at every corner.
+   * - P-7
+     - low
+     - The short-circuit current at fast has little margin once the overdrive of MCL and the
+       sense device's VSD are counted.
+     - Measured rather than estimated, at VIN 1.6 and 3.3 V at every corner.
+     - short_circuit_current and limit_short_current.
+   * - P-8
+     - low
+     - A 2 um sense device is not a copy of a 10 um pass finger.
+     - Adopted: one 10 um finger in alrivo_pass, ratio 200, RSN 11.7 kOhm.
+     - overload and limit benches.
+   * - P-9
+     - low
+     - Gate lengths were not given for devices whose gates swing to the rails.
+     - Every NMOS whose gate reaches VIN is at least 1 um long, and every PMOS whose gate reaches
+       VSS at least 0.5 um (read of netlist/alrivo_uvlo.spice and netlist/alrivo_ilim.spice).
+     - none needed beyond the read.
+
+The reviewer also found sound: the ground-current budget of the three bias branches, the limit
+staying off at 5 mA at slow and 1.6 V, the strength of MCP against the amplifier's pull-down, the
+static threshold near 1.2 V at every corner, the small effect of MODE on the threshold, and the
+output with VREF at 0 V. The review noted that the plan leans on the soft start, the keep-alive
+sinks and the dropout detector, which the plan of the regulator does not describe.
+
+9. Findings after the model and the drawn core
+==============================================
+
+The landed design was run as a new user would run it, with stress transients beyond the benches,
+a loop-gain sweep over 14 loads per mode, a read of the model against its bench, and a read of the
+layout and its extraction. Each finding below has its failing case, severity, fix, and the run or
+row that covers it. Figures marked CI come from the sign-off run at the commit named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Run or row
+   * - R-23
+     - fault
+     - No current limit: 118 mA into 10 Ohm at 3.3 V, and 1.8 to 1.9 V on the output when the load
+       returns to 5 mA.
+     - alrivo_ilim: a sense finger, RSN into VOUT, MCL against VOUT, and a mirror into GATE, with
+       SPLIT held at VIN and VREFI clamped while the limit acts (Alrivo protection, section 2).
+     - overload and limit benches; rows short_circuit_current (VIN 1.6 and 3.3 V),
+       limit_short_current, overload_release, limit_phase_margin, limit_gain_margin.
+   * - R-24
+     - fault
+     - Brown-out to 0.8 V overshot 13.8 % in active at slow, and a dip to 0.3 V 9.2 %.
+     - alrivo_uvlo parks GATE, empties the soft start and discharges VOUT below about 1.2 V
+       (Alrivo protection, section 3).
+     - uvlo bench (rows uvlo_rising, uvlo_falling, uvlo_hysteresis, uvlo_edges); brownout bench
+       with three dips (brownout_every_dip, brownout_active_overshoot); iq rows.
+   * - R-25
+     - medium
+     - Start-up rose to 0.45 V and sagged to 0.3 V; with VREF at 0 V the output floated at 0.4 to
+       0.6 V.
+     - GATE parked until the bias runs, VIN is above the lockout and VREFI is above 0.5 V; VOUT
+       held at VSS until then (Alrivo protection, section 4).
+     - startup bench (rows startup_fall and vref_absent, both modes, every corner).
+   * - R-26
+     - medium
+     - Transient benches starting at their final VIN began from false operating points.
+     - Node sets in every such bench, the operating point found by a 200 us transient from
+       power-up, loads with compliance, and the bias and output printed before the first event
+       (Alrivo design failures, section 28).
+     - rows loadstep_start_*, linestep_start_*, brownout_start_*, overload_start_*.
+   * - R-27
+     - medium
+     - The model's agreement row could not fail: a halved gain gave 2.6 mV and a removed offset
+       0.7 mV. Its phase margin lay 0.4 to 4.1 deg above stb.
+     - Static part with named offset, gain, compression and conductances against the gate drive;
+       compared at the dc bench's other VIN and temperatures; FB pole added; a transistor loop run
+       at the stb loads. Planted in copies: a 1 % divider error is caught everywhere (12 to 14 mV),
+       a halved gain at slow and fast (8.2 and 7.2 mV) but not at tt (3.5 mV), and a removed offset
+       at no corner (1.2 to 4.6 mV), because the output moves only a few millivolts over VIN,
+       temperature and load.
+     - rows model_dc_vin_temp (5 mV) and model_pm_agreement (3 deg); pytest case for a halved
+       gain.
+   * - R-28
+     - low
+     - Doubling p2 or a one-step output solve failed no test; two asserts checked only the test's
+       own arithmetic.
+     - A closed-form p2 case, a convergence case with 20 mS of output conductance, and the two
+       asserts replaced by checks against independent results.
+     - model/test_regulator.py (61 cases pass; each new case fails against its planted slip in a
+       copy).
+   * - R-29
+     - medium
+     - With 100 ns edges the 0.1 to 5 mA step undershoots 470 mV at tt and 850 mV at slow.
+     - The 1 us edge is a condition of use in the datasheet, with the load-side capacitance that
+       faster edges need.
+     - make edges (design/edges.sp), recorded in Alrivo records.
+   * - R-30
+     - low
+     - The tail array was not common-centroid and the VREF channel's stubs crossed FB (9.6 fF).
+     - Tail units mirrored about the reference with one straddling unit a side (both centroids
+       0.00 um); channel tracks only from stub to column, one free track between FB and VREF
+       (1.78 fF). DRC 0, LVS match, cell 107.8 x 126.2 um.
+     - signoff run of signoff/alrivo_ea.toml at commit 8ebaf5e: SIGNOFF PASS, ea_gain unchanged.
+   * - R-31
+     - low
+     - The line-step record counted the first cut as an attempt; the yield was a Gaussian
+       extrapolation; the EN deglitch was not stated.
+     - The bound of a 60 kHz loop with 100 pF is written and a third attempt made (Alrivo design
+       failures, section 11); the datasheet gives the sigma distance of the nearest sample and
+       states that EN has no deglitch.
+     - line_transient stays pending.
+   * - R-32
+     - medium
+     - make sim stopped at the linestep bench and printed no table.
+     - make sim runs every bench in one signoff sim over all cores, prints every row and the
+       pending list, and fails only when signoff sim does.
+     - make sim in a clean clone.
+

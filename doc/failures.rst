@@ -102,19 +102,32 @@ every corner and VIN, with settling in 37 us at worst (slow).
 In the sign-off run of the first cut, a VIN step of 0.3 V in 1 us moved the output by up to
 220 mV in sleep at 200 uA, in both directions. GATE follows VIN closely, but the pass device
 changes its current through its output conductance (about 15 uA for 0.3 V at 200 uA) faster than
-the sleep loop can correct, and 100 pF then moves by that much. In a large falling step SPLIT must
-also follow VIN, and Cc pushes Cc dVIN/dt through M4B into GATE. Three attempts were made, each a
-single linestep run at the slow corner on the schematic:
+the sleep loop can correct it, and 100 pF then moves by that much.
 
-1. The VIN slew detector of the first cut (MVS into SPLIT, MSNK on VOUT): 220 mV.
-2. The slew detector at twice its gain (MVS 24 um, MSNK 400 um), after the degeneration of entry
-   14 had lowered the sleep UGF: 240.3 mV, against 240.3 mV without the change.
-3. A 1 pF MIM from GATE to VIN, so that GATE follows a VIN step more closely: 239.3 mV.
+The loop sets a bound on this. Below its crossover the output impedance of the regulator rises
+like an inductance, and near the crossover it peaks at about 1/(C UGF 2 pi) with C = 100 pF. A
+current step dI therefore moves VOUT by about dI / (2 pi UGF C), which for 15 uA and a sleep UGF
+of 60 kHz is 0.40 V for an instant step. A 1 us edge, a sixth of the loop's period, takes off
+less than half of that. Holding 30 mV would need a sleep UGF near 800 kHz, thirteen times the tail
+current and far beyond the 2.7 uA of ground current, or 1.3 nF on VOUT, or an output conductance
+thirteen times lower, which takes a pass device several times longer and wider, with its gate
+load and the load steps from light load following it.
 
-Neither path reaches the cause, which is the pass device's output conductance against a sleep loop
-of 56 kHz at the slow corner. The row line_transient stays in the pending list with 220 mV (the
-first cut) as its best figure, and 243 mV as built (sign-off run at commit a29a002). A longer pass
-device is the remaining route, at the cost of twice its gate capacitance.
+The first cut is not an attempt. Three attempts were made after it, each a single linestep run at
+the slow corner on the schematic:
+
+1. The slew detector at twice its gain (MVS 24 um, MSNK 400 um), after the degeneration of entry
+   14 had lowered the sleep UGF: 240.3 mV, against 240.3 mV without the change (run before commit
+   5da5ae6).
+2. A 1 pF MIM from GATE to VIN, so that GATE follows a VIN step more closely: 239.3 mV (run before
+   commit 5da5ae6).
+3. The tail boost over a VIN edge four times stronger (CRY of alrivo_assist at 16 pF instead of
+   4 pF): 245.9 mV against 244.9 mV as built (linestep runs at slow on the schematic with the
+   protection cells, commit 48e067f).
+
+No attempt reaches the cause. The row line_transient stays in the pending list with 220 mV (the
+first cut) as its best figure and 245 mV as built (sign-off run at the commit named in the
+README).
 
 12. Brown-out overshoot
 =======================
@@ -141,9 +154,11 @@ to 16.1 % (the sinks on GATE slow its rise when VIN returns):
    6.1 % with 10 pF, but the load step from 0.1 mA rose to 264 and 744 mV, because the capacitor
    adds to the gate load. Withdrawn.
 
-The detector of attempt 2 is kept. The sleep row is met and the active row stays in the pending
-list. The remaining route is an under-voltage lockout on VIN that parks GATE at VIN, as EN low
-does, but its threshold must fall between 0.8 and 1.6 V at every corner.
+The detector of attempt 2 is kept. The sleep row was met and the active row stayed in the pending
+list until the under-voltage lockout of alrivo_uvlo was added (Alrivo protection, section 3). The
+lockout parks GATE at VIN and empties the soft start below about 1.2 V, so the output restarts from
+VSS after every dip, and both rows are met with the dips to 0.3 V and to just below the lockout as
+well (sign-off run at the commit named in the README).
 
 13. Load steps from light load
 ==============================
@@ -313,3 +328,133 @@ at commit 06cdfae and at commit 1aac5d6 (model, make model-loop), while the reco
 109.9 uA fits with 98.7 deg. The bench checks the servo and stops with an error, so the record
 lists the point as failed and make model-records exits non-zero. This is open. The CI cases (10 and
 200 uA in sleep) are not affected at any corner.
+
+28. Operating points with the lockout and the limit
+===================================================
+
+Once alrivo_ilim and alrivo_uvlo were in the top level, the operating point stopped converging:
+Newton's method failed from the old node set at every corner, gmin stepping and source stepping
+failed, and ngspice's default transient operating point of 10 us left the soft start half charged
+(VOUT 0.91 V at tt in sleep, op runs before commit 48e067f). Gmin stepping shunts every node to
+ground, so the idle nodes that nanoamperes hold at VIN (NL of the limit, DLY and PARKB of the
+lockout) fall and turn the limit and the park on; with an ideal current sink on VOUT it also
+landed on states with VOUT at VSS or at -0.8 V. Three changes followed. Every operating point is
+now found by a 200 us transient from power-up (optran 0 0 0 100n 200u in the configuration), which
+ends in regulation as every transient bench does; with a 250 ns step it stopped on a too small
+timestep in one stb case under the planted Cc fault, so the fault was not caught. The benches load VOUT with a current sink that
+needs about 0.1 V, so no state can hold VOUT below VSS. Since ngspice then takes every point of a
+DC sweep by the same transient, the dc bench and the model's closed-loop runs sweep the load by a
+400 us ramp instead (within about 0.7 mV of DC), and the model's open-loop block runs leave the two
+idle cells out. The hysteresis switch of the lockout, which left its source node floating, now sits
+above its sinks.
+
+29. Lockout threshold in active mode
+====================================
+
+The first lockout took its sinks from IB, which is ten times larger in active mode. Its comparator
+then needed more overdrive in active, and at tt and 1.6 V the lockout never released, so the output
+stayed at VSS (startup run at tt before commit 48e067f). The sinks now copy the core current
+through VBN, a new port of alrivo_bias, which is the same in both modes; the thresholds in the two
+modes now differ by less than 4 mV.
+
+30. Fall of the output during start-up
+======================================
+
+With GATE parked during the VIN ramp, the output still moved by 10 to 30 mV before the loop
+started, in active mode (startup runs at every corner before commit 48e067f). VIN couples into VOUT
+through the pass device's drain junction, the 10 uA bleeder then pulled that charge down, and SPLIT
+jumped by half a volt when the mirror started and drove its step through Cc into VOUT. The diode
+MBD now stops the bleeder below about 0.6 V, MDIS holds VOUT at VSS while GATE is parked, and MDIS
+lets go about 2 us after the park, through XPKN and CPK, so that SPLIT cannot pull VOUT below VSS
+while the input pair wakes. A precharge of SPLIT to VIN during the park was tried and withdrawn,
+because it jumped as soon as its PMOS turned on and raised the fall to 14 mV.
+
+31. Overshoot after a short
+===========================
+
+With the first current limit, a short released to 10 uA in sleep overshot by 17 to 22 % at tt
+(overload runs before commit 48e067f). The limit holds GATE at its level, SPLIT sinks to GATE's
+level, and when the short goes VOUT rises at 100 V/us while M4B stays off for about 10 ns until Cc
+has lifted SPLIT by a volt. A clamp of VREFI to FB plus one threshold alone left 20 %. MSK now holds
+SPLIT at VIN while the limit acts, so Cc drives GATE from the first nanosecond, and with the clamp
+the overshoot is under 0.1 % in every case (overload runs at tt, slow and fast before commit
+48e067f, and the overload_release row of the sign-off run at commit 65d16ce). Without the clamp it
+was 13 % at fast in active.
+
+32. Start into a current sink
+=============================
+
+With the clamp of entry 31, a transient operating point with 5 mA drawn from VOUT ended at
+-0.83 V at slow (stb run at slow before commit 48e067f): the limit clamped VREFI below 0.5 V, the
+reference detector parked GATE, and the limit then released, again and again. The limit's LIM now
+holds the reference detector low, so an overload never parks GATE. The limit bench also voided
+its runs when the held current exceeded 20 mA, so the planted short sense resistor was not caught;
+it now prints the current and lets the row judge it.
+
+33. Shutdown current
+====================
+
+With EN low the bias is off, and the lockout's DLY and RL floated to mid-rail; their gates drew
+2.08 uA from VIN against the 1000 nA row (modes bench at tt before commit 48e067f). The bias cell's
+RST, high while EN is low, now empties DLY, which parks GATE and discharges VOUT as well, and the
+shutdown current is 6 nA at tt.
+
+34. VREF held at 0 V
+====================
+
+The first lockout drew its PMOS bias through the follower on VREF, so with VREF at 0 V nothing
+charged DLY and the park held. At fast it did not: XDP's drain coupled about half of the VIN ramp
+into DLY, and the follower's bias branch took current while it settled, so DLY reached VIN, the park
+let go, and VOUT rose to 0.52 V (startup run at fast with VREF at 0 V before commit 48e067f). MPB
+now takes its current from VBN alone, so the reference detector's pull-up exists without VREF and
+parks GATE while VREFI is low; XDK takes the coupled charge off DLY. VOUT now stays below 7 mV.
+
+35. Ground current of the lockout
+=================================
+
+The lockout's sinks, drawn as 1/20 of the core device at 1 um by 4 um, carried 12 nA each instead
+of 8 nA, so the sleep ground current rose to 2.698 uA against the 2.7 uA row (iq run at tt, 3.3 V,
+before commit 48e067f). The sinks are now 8 um long and the reference detector's pull-up half as
+wide, about 22 nA in all, and the sleep ground current is 2.678 uA.
+
+36. Clamp node of the limit
+===========================
+
+The clamp's middle node NCV sat between two devices that are off in regulation and had no DC path,
+and with it in the circuit no operating point converged even from a full node set. The keeper MKP
+now holds it at VSS with at most 8 nA, which a 0.2 MOhm feed of VREFI cannot notice.
+
+37. Model against transistors at other VIN and temperatures
+===========================================================
+
+The static model was first fitted against GATE and carried to other VIN by a line term at
+constant gate, and it missed the transistors by up to 0.2 V at slow and fast (model bench runs on
+a copy before commit 5a0e48c): the mirror makes GATE follow VIN, so the compression term was taken
+1.7 V outside its window. Both the amplifier and the pass device are now written against the gate
+drive VIN - VG. A plain cubic compression then missed fast, active, by 128 uV against the fit's
+50 uV check, because the gain collapses as M4B leaves saturation; the third-order term now grows
+exponentially near the top of the gate range.
+
+38. Model phase margin above the stb bench
+==========================================
+
+The model's phase margin lay 0.4 to 4.1 deg above the stb bench, always on the unsafe side, because
+the pole of the FB node (the divider's 5 uS and 1 pF against about 0.1 pF of M1's gate) was left
+out. With the loaded divider ratio the model lies within 0.31 deg of a transistor loop run at the
+stb bench's loads (model bench at tt, slow and fast, commit 21058bd). The gate capacitance at FB,
+read through the 1 F injection, first scattered by 40 to 70 % in active at no load, because its
+0.1 uA was lost in the rounding of the injection's own admittance; it is now read through 1 nF with
+a current probe in series with FB.
+
+39. Servo of the model's small-signal runs
+==========================================
+
+At slow, in sleep at 110 uA and with no load, the small-signal servo did not converge: its tanh
+saturated on microvolts of error. It is now scaled to 0.3 mV at FB and recentred by one Newton
+step from the measured transfer. With the amplifier's gain halved in a planted copy, the bench
+first stopped in the servo rather than in its comparison, because its operating point came from
+the fit; it now comes from the measured transfer, swept on to no load. Under the keep-alive fault
+the bench stopped at fast instead of printing its static error, because the fault needs more than
+150 mV of input; the search now spans 300 mV, and the line and temperature sweeps 10 mV more
+(model bench runs on copies before commit bc83757).
+

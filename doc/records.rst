@@ -602,8 +602,31 @@ corners. At tt it lies within 0.1 dB of the bench's curve from 10 Hz to 100 kHz,
 0.3 dB above it at 1 and 10 MHz. Every fit of this record ran, and every figure is the same as
 with the model code of commit 06cdfae.
 
-9. Not run
-==========
+9. Load edges faster than 1 us
+=============================
+
+``make edges`` runs design/edges.sp at the slow corner (``signoff sim design/alrivo_design.toml
+edges --corner slow --samples 0``), on the schematic with the extracted alrivo_ea, at commit
+c9e7285. It steps the load from 0.1 to 5 mA in active mode with edges of 1 us, 300 ns and 100 ns,
+and at the two faster edges with capacitance added on the load side of VOUT, from an operating point
+found as in the sign-off. The table below gives the undershoot in mV.
+
+=====================  ======  ======  ======  ======  ======  ======
+Edge time               none   100 pF  300 pF  1 nF    3 nF    10 nF
+=====================  ======  ======  ======  ======  ======  ======
+1 us                    53.1
+300 ns                  199.7   175.0   152.3   129.0
+100 ns                  868.7           522.0   303.4   166.8   98.6
+=====================  ======  ======  ======  ======  ======  ======
+
+With 100 pF on the macro the output cannot carry a fast step until the loop has moved GATE, which
+takes a few hundred nanoseconds at the slow corner, so the undershoot grows by a factor of four at
+300 ns and sixteen at 100 ns. Against the 150 mV of the specification's row, 300 ns edges need about
+1 nF on the load side and 100 ns edges about 10 nF. The run did not check the loop's stability
+with the added capacitance.
+
+10. Not run
+===========
 
 The list below gives what these records leave out.
 
