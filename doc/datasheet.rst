@@ -107,7 +107,9 @@ Parameter             Min    Typ    Max    Unit  Conditions
 ====================  =====  =====  =====  ====  ================================================================
 VIN                   1.6    2.5    3.3    V
 Temperature           -20    27     85     C
-Load current, sleep   10            200    uA    no load is also run for stability, start-up and ground current
+Load current, sleep   10            200    uA    no load is also run for stability, start-up and ground current.
+                                                 Load steps start from 10 uA or more, and a step from no load
+                                                 takes the output far below 1.17 V
 Load current, active  0.01          5      mA    no load is also run, with the 10 uA bleeder on VOUT
 Load step edge        1                    us    every load step; faster edges need load-side capacitance (section 6.4)
 VIN ramp                     10            us    from 0 V at start-up
@@ -123,6 +125,10 @@ thresholds of EN and MODE have not been characterised.
 
 5. Electrical characteristics
 =============================
+
+Phase margins of the regulation loop are those of the loop opened at FB, with the local loop
+through Cc closed. A break at the pass gate opens that local loop as well and reads below 45 deg at
+full load.
 
 .. include:: datasheet_tables.rst
 
@@ -152,8 +158,8 @@ Below its threshold the lockout parks GATE at VIN, empties the soft start, disco
 and discharges VOUT. On a VIN ramp of 1.2 V/ms it releases at 1.27 to 1.38 V and asserts at 1.11
 to 1.18 V, with 147 to 204 mV of hysteresis, the same in both modes. After every dip below it, to
 0.8 V, to 0.3 V or to 20 mV below its falling threshold, the output restarts from VSS with the soft
-start and overshoots by at most 0.06 %. A dip that stays above the falling threshold is ridden
-through by the loop.
+start and overshoots by at most 0.06 %. A dip that stays above the falling threshold is not caught
+by the lockout, and VIN's return moves the output as a line step does (section 9), far beyond 5 %.
 
 6.3 Start-up, VREF and EN
 -------------------------
@@ -182,7 +188,8 @@ Edge time               none   100 pF  300 pF  1 nF    3 nF    10 nF
 
 Undershoots are in mV against the 150 mV of the specification's row. Edges of 300 ns therefore need
 about 1 nF on the load side, and edges of 100 ns about 10 nF, at the slow corner. The added
-capacitance also slows the loop, whose stability with it has not been simulated.
+capacitance also slows the loop, and with 1 nF its phase margin in active mode at 10 uA falls below
+45 deg.
 
 7. Model
 ========
@@ -212,8 +219,11 @@ The output window over mismatch is judged on samples rather than extrapolated. I
 seeds of the sign-off run at tt, at VIN 1.6 and 3.3 V over each mode's load range, the lowest
 output is 1.1917 V and the highest 1.2102 V. With the sigma of those samples at 3.3 V (2.74 mV for the
 lowest output and 2.84 mV for the highest), the nearest sample lies 7.9 sigma above 1.17 V and
-7.0 sigma below 1.23 V. Thirty samples cannot show a yield beyond that distance. In the 300-sample run outside CI the nearest samples lie
-MIS_LOW and MIS_HIGH sigma from the limits (Alrivo records, section 4).
+7.0 sigma below 1.23 V. Thirty samples cannot show a yield beyond that distance. In the 300-sample
+run outside CI, made at commit 2005a3d before the current limit and the lockout were added, the
+lowest output is 1.1868 V and the highest 1.2128 V. With the sigma of those samples at 3.3 V
+(3.22 mV for both), the nearest samples lie 5.2 sigma above 1.17 V and 5.3 sigma below 1.23 V
+(Alrivo records, section 4).
 
 8. Typical curves
 ==================
@@ -326,9 +336,9 @@ The items below have not been characterised at all.
 
 - Absolute maximum ratings, and the switching thresholds of EN and MODE.
 - Loads that are not current sinks, beyond the 10 Ohm overload.
-- Mismatch on any transient, and at any corner other than tt.
+- Mismatch on transients, and at any corner other than tt. At the slow corner mismatch can take
+  the start-up past 50 us.
 - VIN edges faster than 1 us, and repeated VIN steps or dips.
-- The stability of the loop with capacitance added on the load side of VOUT.
 - The skewed process corners sf and fs.
 
 Outside the sign-off, the shortest testbench of each block was run at six crossings of process,

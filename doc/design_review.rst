@@ -602,4 +602,11 @@ row that covers it. Figures marked CI come from the sign-off run at the commit n
      - make sim runs every bench in one signoff sim over all cores, prints every row and the
        pending list, and fails only when signoff sim does.
      - make sim in a clean clone.
+   * - R-33
+     - low
+     - The documents left the phase margins' loop break unnamed, promised a ride-through of dips
+       above the lockout, and omitted load-side capacitance, sleep steps from no load and start-up
+       under mismatch.
+     - Stated in the datasheet and README.
+     - None, documents only.
 

@@ -124,25 +124,25 @@ back. An EN edge follows the same path from the release of RST.
 The table below gives the figures of the protection over the three corners and both modes, from
 the sign-off run at commit 65d16ce on the schematics with the extracted alrivo_ea.
 
-===============================================  ===============  ===============  ====================
-Figure                                           Limit            Range            Worst at
-===============================================  ===============  ===============  ====================
-Short-circuit current, VIN 1.6 and 3.3 V         <= 20 mA         7.3 to 12.2 mA   fast, 1.6 V
-Limit held at 0.1 Ohm, operating point           <= 20 mA         7.4 to 11.7 mA   fast
-Overshoot after a short or 10 Ohm is released    <= 5 %           0 to 0.07 %      fast
-Limit loop phase margin                          >= 45 deg        61.7 to 85.1     slow, active, short
-Limit loop gain margin                           >= 10 dB         24.9 to 33.5     slow
-UVLO rising threshold                            <= 1.55 V        1.27 to 1.38 V   fast
-UVLO falling threshold                           >= 1.0 V         1.11 to 1.18 V   slow
-UVLO hysteresis                                  >= 30 mV         147 to 204 mV    slow
-UVLO transitions on the ramp, each way           exactly 1        1                every corner
-Overshoot after every dip                        <= 5 %           0 to 0.06 %      fast, sleep
-Fall of VOUT during start-up                     <= 10 mV         5.6 to 7.7 mV    slow
-VOUT with VREF at 0 V                            <= 100 mV        5.3 to 6.0 mV    tt
-Start-up time to 2 %                             <= 50 us         17.6 to 47.1 us  slow, sleep
-Sleep ground current at tt, 3.3 V                <= 2.7 uA        2.68 uA          tt
-Active ground current at tt, 3.3 V               <= 40 uA         35.8 uA          tt
-===============================================  ===============  ===============  ====================
+===================================================================  ===============  ===============  ====================
+Figure                                                               Limit            Range            Worst at
+===================================================================  ===============  ===============  ====================
+Short-circuit current, VIN 1.6 and 3.3 V                             <= 20 mA         7.3 to 12.2 mA   fast, 1.6 V
+Limit held at 0.1 Ohm, operating point                               <= 20 mA         7.4 to 11.7 mA   fast
+Overshoot after a short or 10 Ohm is released                        <= 5 %           0 to 0.07 %      fast
+Limit loop phase margin                                              >= 45 deg        61.7 to 85.1     slow, active, short
+Limit loop gain margin                                               >= 10 dB         24.9 to 33.5     slow
+UVLO rising threshold                                                <= 1.55 V        1.27 to 1.38 V   fast
+UVLO falling threshold                                               >= 1.0 V         1.11 to 1.18 V   slow
+UVLO hysteresis                                                      >= 30 mV         147 to 204 mV    slow
+UVLO transitions on the ramp, each way                               exactly 1        1                every corner
+Overshoot after a dip below the lockout (0.8 V, 0.3 V, 20 mV below)  <= 5 %           0 to 0.06 %      fast, sleep
+Fall of VOUT during start-up                                         <= 10 mV         5.6 to 7.7 mV    slow
+VOUT with VREF at 0 V                                                <= 100 mV        5.3 to 6.0 mV    tt
+Start-up time to 2 %                                                 <= 50 us         17.6 to 47.1 us  slow, sleep
+Sleep ground current at tt, 3.3 V                                    <= 2.7 uA        2.68 uA          tt
+Active ground current at tt, 3.3 V                                   <= 40 uA         35.8 uA          tt
+===================================================================  ===============  ===============  ====================
 
 The start-up at slow takes longer than before the protection (37.6 us then), because the loop now
 waits for the lockout's release and for the reference to pass 0.5 V.

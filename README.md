@@ -57,7 +57,9 @@ extracted core alone. The typical column is the tt corner (2.5 V, 27 C) unless a
 the worst column names the corner that gave it. Corners are tt (tt, 2.5 V, 27 C), slow (ss, 1.6 V,
 -20 C, wcs passives) and fast (ff, 3.3 V, 85 C, bcs passives). The output rows also sweep VIN over
 1.6 and 3.3 V and temperature over -20, 27 and 85 C at each corner, and the mismatch rows run 30
-fixed seeds at tt.
+fixed seeds at tt. Phase margins of the regulation loop are those of the loop opened at FB, with
+the local loop through Cc closed. A break at the pass gate opens that local loop as well and reads
+below 45 deg at full load.
 
 | Figure                                           | Limit            | Typical            | Worst                | Worst at             | Source    |
 |--------------------------------------------------|------------------|--------------------|----------------------|----------------------|-----------|
@@ -82,7 +84,7 @@ fixed seeds at tt.
 | Current-limit loop, phase and gain margin        | >= 45 deg, 10 dB | 66.2 deg, 27.6 dB  | 61.7 deg, 24.9 dB    | slow                 | schematic |
 | Lockout, rising and falling VIN                  | <= 1.55, >= 1.0 V| 1.31 and 1.14 V    | 1.38 and 1.11 V      | fast / slow          | schematic |
 | Lockout hysteresis                               | >= 30 mV         | 163 mV             | 147 mV               | slow                 | schematic |
-| Overshoot after every dip (0.8 V, 0.3 V, lockout)| <= 5 %           | 0.0 %              | 0.06 %               | fast, sleep          | schematic |
+| Overshoot after a dip below the lockout (0.8 V, 0.3 V, 20 mV below) | <= 5 %           | 0.0 %              | 0.06 %               | fast, sleep          | schematic |
 | Fall of VOUT during start-up                     | <= 10 mV         | 6.4 mV             | 7.7 mV               | slow                 | schematic |
 | Output with VREF held at 0 V                     | <= 100 mV        | 6.0 mV             | 6.0 mV               | tt                   | schematic |
 | Lowest phase margin, six loads per mode          | >= 45 deg        | 73.6 deg           | 67.2 deg             | fast, active         | schematic |
@@ -132,9 +134,10 @@ fine steps and over frequency are in doc/records.rst, made with the model of com
 not repeated since.
 
 The current limit, the lockout and the reference detector are described in doc/protection.rst.
-Load edges faster than 1 us need capacitance on the load side: at the slow corner about 1 nF for
-300 ns edges and 10 nF for 100 ns edges (schematic, `make edges` at commit c9e7285, doc/records.rst
-section 9).
+Load edges faster than 1 us need capacitance on the load side, about 1 nF for 300 ns edges and
+10 nF for 100 ns edges at the slow corner (schematic, `make edges` at commit c9e7285, doc/records.rst
+section 9). That capacitance lowers the phase margin below 45 deg (seen with 1 nF in active mode at
+10 uA).
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the electrical
 characteristics per mode, the protection and the typical curves, each labelled with its source and
@@ -142,7 +145,9 @@ run.
 
 Outside CI, the shortest bench of each block was run at six crossings of process, VIN,
 temperature and passives, and a 300-sample mismatch run of the dc bench at tt (`make crossings`
-and `make mismatch`, recorded in doc/records.rst). CROSSINGS_SENTENCE
+and `make mismatch`, recorded in doc/records.rst). Both were made at commit 2005a3d, before the
+current limit and the lockout were added. Every row held at every crossing, and the output stayed
+within 1.1868 to 1.2128 V over the 300 samples.
 
 The drawn core is signed off on its own by `signoff run signoff/alrivo_ea.toml` (SIGNOFF PASS at
 commit 65d16ce): zero DRC errors in the kit's deck, an LVS match, its open-loop gain row at tt,
