@@ -220,10 +220,10 @@ seeds of the sign-off run at tt, at VIN 1.6 and 3.3 V over each mode's load rang
 output is 1.1917 V and the highest 1.2102 V. With the sigma of those samples at 3.3 V (2.74 mV for the
 lowest output and 2.84 mV for the highest), the nearest sample lies 7.9 sigma above 1.17 V and
 7.0 sigma below 1.23 V. Thirty samples cannot show a yield beyond that distance. In the 300-sample
-run outside CI, made at commit 2005a3d before the current limit and the lockout were added, the
-lowest output is 1.1868 V and the highest 1.2128 V. With the sigma of those samples at 3.3 V
-(3.22 mV for both), the nearest samples lie 5.2 sigma above 1.17 V and 5.3 sigma below 1.23 V
-(Alrivo records, section 4).
+run outside CI, with a sigma of 3.22 mV for both figures at 3.3 V, the nearest samples lie
+5.2 sigma above 1.17 V and 5.3 sigma below 1.23 V (schematic with the extracted alrivo_ea, make
+mismatch at commit 2005a3d, before the current limit and the lockout were added, Alrivo records,
+section 4).
 
 8. Typical curves
 ==================

@@ -604,9 +604,9 @@ row that covers it. Figures marked CI come from the sign-off run at the commit n
      - make sim in a clean clone.
    * - R-33
      - low
-     - The documents left the phase margins' loop break unnamed, promised a ride-through of dips
-       above the lockout, and omitted load-side capacitance, sleep steps from no load and start-up
-       under mismatch.
-     - Stated in the datasheet and README.
+     - Documents left the phase margins' loop break unnamed, promised a ride-through of dips above
+       the lockout, and omitted load-side capacitance, sleep steps from no load and start-up under
+       mismatch.
+     - Stated in the datasheet, README and protection.
      - None, documents only.
 

@@ -147,7 +147,7 @@ Outside CI, the shortest bench of each block was run at six crossings of process
 temperature and passives, and a 300-sample mismatch run of the dc bench at tt (`make crossings`
 and `make mismatch`, recorded in doc/records.rst). Both were made at commit 2005a3d, before the
 current limit and the lockout were added. Every row held at every crossing, and the output stayed
-within 1.1868 to 1.2128 V over the 300 samples.
+within 1.1868 to 1.2128 V over the 300 samples (schematic with the extracted alrivo_ea).
 
 The drawn core is signed off on its own by `signoff run signoff/alrivo_ea.toml` (SIGNOFF PASS at
 commit 65d16ce): zero DRC errors in the kit's deck, an LVS match, its open-loop gain row at tt,
@@ -208,6 +208,8 @@ The commands below cover normal work. The test command is `make check`.
 
 `make check` first runs the model's pytest cases (model/test_*.py), then signs off. CI runs
 `.ci/run`, which installs the Python packages, checks for the tools and then runs `make check`.
+On a clean clone at commit 89329bf, `.ci/run` took 53 min 37 s on the 8-core machine, 20 min 31 s
+of it in the planted faults of signoff/alrivo.toml.
 
 ## 4. Open items
 
