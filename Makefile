@@ -25,13 +25,16 @@ tools:
 # --------------------------------------------------------------------------------------------------
 # One signoff sim of all benches, spread over the cores. Its table marks the rows of
 # signoff/pending, and it fails only when a run fails or a row that is not pending misses.
+# signoff sim exits 1 on any missed row, pending ones too, so sim_rows.py judges the rows
+# and every other exit status fails.
 SIM_CORES ?= $(shell nproc)
 
 sim: tools gds
 	@mkdir -p build
 	@status=0; signoff sim signoff/alrivo.toml $(BENCHES) --corner tt --samples 0 -j $(SIM_CORES) \
 	  --out build/sim > build/sim.log 2>&1 || status=$$?; \
-	python3 design/sim_rows.py build/sim.log || status=1; \
+	if [ $$status -eq 1 ]; then status=0; fi; \
+	python3 design/sim_rows.py build/sim.log --benches $(BENCHES) || status=1; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	echo; tail -n 1 build/sim.log; \
 	exit $$status

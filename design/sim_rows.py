@@ -13,13 +13,13 @@ ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b")
 
 
 def config_rows(path):
-    """Names of the stretch rows of a configuration and the files it includes."""
+    """The [[spec]] rows of a configuration and the files it includes."""
     data = tomllib.loads(Path(path).read_text())
-    stretch = {spec["name"] for spec in data.get("spec", []) if spec.get("stretch")}
+    rows = list(data.get("spec", []))
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        stretch |= config_rows(include)
-    return stretch
+        rows += config_rows(include)
+    return rows
 
 
 def pending_rows(path, name):
@@ -38,18 +38,27 @@ def main():
     parser.add_argument("log")
     parser.add_argument("--config", default="signoff/alrivo.toml")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--benches", nargs="+", required=True)
     args = parser.parse_args()
 
-    stretch = config_rows(args.config)
+    # every row of the benches run, mismatch rows aside, must be printed
+    specs = config_rows(args.config)
+    stretch = {spec["name"] for spec in specs if spec.get("stretch")}
+    expected = {spec["name"] for spec in specs
+                if spec["figure"].split(".")[0] in args.benches and not spec.get("samples")}
     pending = pending_rows(args.pending, Path(args.config).stem)
-    rows, unexpected = 0, []
+    rows, unexpected, printed = 0, [], set()
     for line in Path(args.log).read_text().splitlines():
         found = ROW.match(line)
         if not found:
             continue
         rows += 1
         name, state = found.groups()
-        if any(fnmatch.fnmatch(name, pattern) for pattern in pending):
+        printed.add(name)
+        if state == "not measured":
+            mark = "not measured"
+            unexpected.append(name)
+        elif any(fnmatch.fnmatch(name, pattern) for pattern in pending):
             mark = "pending"
         elif name in stretch:
             mark = "stretch"
@@ -62,10 +71,15 @@ def main():
     if rows == 0:
         print(f"error: {args.log} holds no row", file=sys.stderr)
         return 1
+    status = 0
     if unexpected:
-        print(f"error: rows missed or not measured that are not pending: {', '.join(unexpected)}", file=sys.stderr)
-        return 1
-    return 0
+        print(f"error: rows not measured, or missed and not pending: {', '.join(unexpected)}", file=sys.stderr)
+        status = 1
+    if expected - printed:
+        print(f"error: rows of the benches run that {args.log} does not print: "
+              f"{', '.join(sorted(expected - printed))}", file=sys.stderr)
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -458,3 +458,13 @@ the bench stopped at fast instead of printing its static error, because the faul
 150 mV of input; the search now spans 300 mV, and the line and temperature sweeps 10 mV more
 (model bench runs on copies before commit bc83757).
 
+40. make sim with a pending row
+===============================
+
+In a clean clone at commit cdfcd7d, make sim ran every bench and met every row except the pending
+line step and the PSRR stretch row, yet exited with an error, against its description. signoff sim
+exits 1 when any row misses that is not a stretch row, pending or not (signoff sim of the linestep
+bench alone at tt), and the target passed that status on. The target now takes exit 1 as a run that
+finished and leaves the rows to design/sim_rows.py. That script now also fails on a row that is not
+measured, pending or not, and on a row of the benches run that the log does not print. Any other
+exit status of signoff sim still fails the target.

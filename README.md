@@ -208,7 +208,7 @@ The commands below cover normal work. The test command is `make check`.
 
 `make check` first runs the model's pytest cases (model/test_*.py), then signs off. CI runs
 `.ci/run`, which installs the Python packages, checks for the tools and then runs `make check`.
-On a clean clone at commit 89329bf, `.ci/run` took 53 min 37 s on the 8-core machine, 20 min 31 s
+On a clean clone at commit cdfcd7d, `.ci/run` took 40 min 22 s on the 8-core machine, 18 min 41 s
 of it in the planted faults of signoff/alrivo.toml.
 
 ## 4. Open items
